@@ -140,6 +140,7 @@ xcell_one_15 0 0 vdd rwl_one_15 rbl_one vdd 0 cim_cell
 .ic v(xcell_all_0.q)={vdd} v(xcell_all_0.qb)=0 v(xcell_all_1.q)={vdd} v(xcell_all_1.qb)=0 v(xcell_all_2.q)={vdd} v(xcell_all_2.qb)=0 v(xcell_all_3.q)={vdd} v(xcell_all_3.qb)=0 v(xcell_all_4.q)={vdd} v(xcell_all_4.qb)=0 v(xcell_all_5.q)={vdd} v(xcell_all_5.qb)=0 v(xcell_all_6.q)={vdd} v(xcell_all_6.qb)=0 v(xcell_all_7.q)={vdd} v(xcell_all_7.qb)=0 v(xcell_all_8.q)={vdd} v(xcell_all_8.qb)=0 v(xcell_all_9.q)={vdd} v(xcell_all_9.qb)=0 v(xcell_all_10.q)={vdd} v(xcell_all_10.qb)=0 v(xcell_all_11.q)={vdd} v(xcell_all_11.qb)=0 v(xcell_all_12.q)={vdd} v(xcell_all_12.qb)=0 v(xcell_all_13.q)={vdd} v(xcell_all_13.qb)=0 v(xcell_all_14.q)={vdd} v(xcell_all_14.qb)=0 v(xcell_all_15.q)={vdd} v(xcell_all_15.qb)=0 v(xcell_one_0.q)={vdd} v(xcell_one_0.qb)=0 v(xcell_one_1.q)={vdd} v(xcell_one_1.qb)=0 v(xcell_one_2.q)={vdd} v(xcell_one_2.qb)=0 v(xcell_one_3.q)={vdd} v(xcell_one_3.qb)=0 v(xcell_one_4.q)={vdd} v(xcell_one_4.qb)=0 v(xcell_one_5.q)={vdd} v(xcell_one_5.qb)=0 v(xcell_one_6.q)={vdd} v(xcell_one_6.qb)=0 v(xcell_one_7.q)={vdd} v(xcell_one_7.qb)=0 v(xcell_one_8.q)={vdd} v(xcell_one_8.qb)=0 v(xcell_one_9.q)={vdd} v(xcell_one_9.qb)=0 v(xcell_one_10.q)={vdd} v(xcell_one_10.qb)=0 v(xcell_one_11.q)={vdd} v(xcell_one_11.qb)=0 v(xcell_one_12.q)={vdd} v(xcell_one_12.qb)=0 v(xcell_one_13.q)={vdd} v(xcell_one_13.qb)=0 v(xcell_one_14.q)={vdd} v(xcell_one_14.qb)=0 v(xcell_one_15.q)={vdd} v(xcell_one_15.qb)=0
 
 .control
+set num_threads=1
 save i(vrbl_all) i(vrblr_all) i(vcell_one) i(vrblr_one) i(vqh_one) i(vqw_one) v(rwlref_all) v(rwlh_all) v(rwlh_one) v(rwlref_one)
 tran 0.2n 5u
 

@@ -64,4 +64,9 @@ xdp1 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.68u l=3.4u ng=2 $ end dummies of the P
 xdp2 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.68u l=3.4u ng=2 $ end dummies of the PMOS array
 xdn1 VSS VSS VSS VSS sg13_lv_nmos w=5u l=10u $ end dummy of the NMOS array
 xdn2 VSS VSS VSS VSS sg13_lv_nmos w=5u l=10u $ end dummy of the NMOS array
+
+* estimated wire loads, 0.2 fF/um of Metal2
+cw_d_col d_col VSS 20f $ 100 um along the column mirror and the trim array
+cw_d_ref d_ref VSS 20f $ 100 um along the reference mirror's source halves
+cw_d_n d_n VSS 10f $ 50 um along the NMOS mirror
 .ends mirror_core

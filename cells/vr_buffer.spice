@@ -17,4 +17,10 @@ XM7 OUT PB VDDA VDDA sg13_lv_pmos w=8u l=2u ng=8 $ eight units of PB, 1.3 uA (0.
 XCC x2 cz cap_cmim w=30u l=30u $ 1.35 pF sets the crossover near 250 kHz
 XRZ cz OUT VSS rhigh w=0.5u l=10u $ 30 kOhm, about 1/gm of XM6, cancels the right-half-plane zero
 
+* estimated wire loads, 0.2 fF/um of Metal2
+cw_x1 x1 VSS 6f $ 30 um between the pair and the mirror load
+cw_x2 x2 VSS 10f $ 50 um from the pair to the XM6 gate and XCC
+cw_tail tail VSS 5f $ 25 um across the pair
+cw_cz cz VSS 5f $ 25 um from XCC to XRZ
+
 .ends vr_buffer
