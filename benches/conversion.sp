@@ -1,4 +1,4 @@
-column-tally conversion: a written pattern, then back-to-back frames through the whole column
+column-tally conversion: a pattern written in the power-up wait, then back-to-back frames through the whole column
 .include ../netlists/macro.spice
 .include column_bench.sp
 .include conversion_stimulus.sp
@@ -7,14 +7,16 @@ column-tally conversion: a written pattern, then back-to-back frames through the
 .ic v(xdut.xcol.int)=0
 
 .control
-save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(valid) v(ovf) v(busy)
-+ i(vdda) v(xdut.xcol.int) v(xdut.xcol.vr)
+set num_threads=1
+* INT and VR only for the datasheet's curve
+save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(valid) v(ovf) i(vdda)
++ v(xdut.xcol.int) v(xdut.xcol.vr)
 run
 set wr_singlescale
 set wr_vecnames
 let i_vdda = i(vdda)
 let int = v(xdut.xcol.int)
 let vr = v(xdut.xcol.vr)
-wrdata conversion.txt count0 count1 count2 count3 count4 count5 count6 valid ovf busy i_vdda int vr
+wrdata conversion.txt count0 count1 count2 count3 count4 count5 count6 valid ovf i_vdda int vr
 .endc
 .end

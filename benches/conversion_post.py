@@ -17,21 +17,20 @@ def figures(table, plan, vdd):
     found = frames.results(table, plan, vdd)
     lines = [f"frame {result.index}: MAC {result.mac}, VALID {result.valid}, COUNT {result.count}, OVF {result.ovf}"
              + ", wrong" * result.error for result in found]
-    expected = len(plan.frames) - 1
-    extra = max(0, frames.strobes(table, vdd) - expected)
+    extra = max(0, frames.strobes(table, vdd) - len(plan.frames))
     values = {"mac_errors": sum(result.error for result in found) + extra, "valid_strobes": frames.strobes(table, vdd)}
 
-    no_activation = [result for result in found if result.index and plan.weights_of(result.index) == FULL
+    no_activation = [result for result in found if plan.weights_of(result.index) == FULL
                      and plan.frames[result.index].act == 0]
-    no_weight = [result for result in found if result.index and plan.weights_of(result.index) == 0
+    no_weight = [result for result in found if plan.weights_of(result.index) == 0
                  and plan.frames[result.index].act == FULL]
     if not no_activation or not no_weight:
-        raise ValueError("the plan needs a valid frame with all weights 1 and no activation, and one with all activations and no weight")
+        raise ValueError("the plan needs a frame with all weights 1 and no activation, and one with all activations and no weight")
     values["count_zero"] = max(result.count for result in no_activation + no_weight)
 
-    full = [result for result in found if result.index and result.mac == 16 and plan.frames[result.index].act == FULL]
+    full = [result for result in found if result.mac == 16 and plan.frames[result.index].act == FULL]
     if not full:
-        raise ValueError("the plan needs a valid frame with 16 cells active")
+        raise ValueError("the plan needs a frame with 16 cells active")
     time, current = measure.need(table, "time", "i_vdda")
     start, stop = frames.frame_window(plan, full[0].index)
     power = measure.average_power(time, current, vdd, start, stop)

@@ -1,4 +1,4 @@
-"""Count against active cells on the transistors, after trim: 0 to 16 cells, one ngspice run a conversion."""
+"""Count against active cells on the transistors, after trim: 0 to 16 cells in three runs of back-to-back frames."""
 
 import sys
 from pathlib import Path
@@ -9,6 +9,8 @@ import trim as trim_bench  # noqa: E402
 from column_tally import bench, linearity, runs  # noqa: E402
 
 TRANSISTOR_CORNER = "tt_27C_1v20"
+# Each run falls from its largest count to its smallest, so that it ends soonest after the last DIS.
+GROUPS = ((16, 15, 14, 13, 12, 11), (10, 9, 8, 7, 6, 5), (4, 3, 2, 1, 0))
 
 
 def main():
@@ -17,15 +19,12 @@ def main():
         raise ValueError(f"at {environment.corner} the linearity comes from the real-number model, which is not built yet")
     result = trim_bench.trimmed(environment)
     print(f"trim code {result.code}, slope {result.slope}")
-    plans = {f"cells{cells:02d}": runs.single(cells, result.code) for cells in linearity.CELLS}
-    found = runs.run_all(environment, plans)
+    plans = {f"cells{group[0]:02d}to{group[-1]:02d}": runs.reading(result.code, group) for group in GROUPS}
     counts = {}
+    for found in runs.run_all(environment, plans).values():
+        counts.update(runs.counts(found))
     for cells in linearity.CELLS:
-        last = found[f"cells{cells:02d}"][-1]
-        if not last.valid or last.ovf:
-            raise ValueError(f"the conversion of {cells} cells gave VALID {last.valid}, OVF {last.ovf}")
-        counts[cells] = last.count
-        print(f"COUNT({cells}) = {last.count}")
+        print(f"COUNT({cells}) = {counts.get(cells)}")
     inl, where = linearity.endpoint_inl(counts)
     print(f"worst at {where} cells")
     print(f"inl_cells = {inl:.4g}")

@@ -1,4 +1,4 @@
-"""Production trim of the whole column: counts at 0 and 16 cells, a code, and steps of one."""
+"""Production trim of the whole column: counts at 0 and 16 cells at code 8, a code, and steps of one."""
 
 import sys
 from pathlib import Path
@@ -9,10 +9,12 @@ from column_tally import bench, runs, trim  # noqa: E402
 
 
 def trimmed(environment):
-    """The trim procedure on the transistors; each reading is one ngspice run of 16 and then 0 cells."""
+    """The trim procedure on the transistors; each reading is one ngspice run of its frames, largest
+    count first, so that the run ends at the smallest one."""
 
-    def read(code):
-        return runs.counts_of_reading(runs.run(environment, runs.reading(code), f"code{code:02d}"))
+    def read(code, cells):
+        order = tuple(sorted(cells, reverse=True))
+        return runs.counts(runs.run(environment, runs.reading(code, order), f"code{code:02d}"))
 
     result = trim.trim(read)
     for sample in result.readings:

@@ -1,4 +1,4 @@
-"""Results of a run of frames, read off the macro's output pins."""
+"""Results of a run of frames, read off the macro's output pins or its DIS pulses."""
 
 import dataclasses
 
@@ -7,6 +7,9 @@ import numpy as np
 from . import measure, stimulus
 
 BITS = 7
+COUNT_FIRST = 32
+PEDESTAL = 4
+OVERFLOW_CYCLES = stimulus.FRAME_CYCLES - COUNT_FIRST
 
 
 @dataclasses.dataclass
@@ -19,23 +22,68 @@ class Result:
 
     @property
     def error(self):
-        """A frame is wrong if it should strobe and does not, strobes when it should not, or decodes wrongly."""
-        if self.index == 0:
-            return bool(self.valid)
+        """A frame is wrong if it does not strobe, overflows or decodes wrongly."""
         return not self.valid or bool(self.ovf) or round(self.count / 4) != self.mac
 
 
-def results(table, plan, vdd):
-    """Each frame's VALID, COUNT and OVF, sampled in the middle of its cycle 127."""
+def _result_time(plan, index):
+    """Middle of the frame's cycle 127, in seconds."""
+    return (stimulus.edge_ns(plan.frame_edge(index) + stimulus.FRAME_CYCLES - 1) + stimulus.PERIOD_NS / 2) * 1e-9
+
+
+def results(table, plan, vdd, indices=None):
+    """VALID, COUNT and OVF of each frame (or of the frames listed), sampled in the middle of its cycle 127."""
     time, valid, ovf = measure.need(table, "time", "valid", "ovf")
     bits = measure.need(table, *(f"count{bit}" for bit in range(BITS)))
     found = []
-    for index in range(len(plan.frames)):
-        when = (stimulus.edge_ns(plan.frame_edge(index) + stimulus.FRAME_CYCLES - 1) + stimulus.PERIOD_NS / 2) * 1e-9
+    for index in range(len(plan.frames)) if indices is None else indices:
+        when = _result_time(plan, index)
         level = [measure.level_at(time, bit, when, vdd / 2) for bit in bits]
         count = sum(value << bit for bit, value in enumerate(level))
         found.append(Result(index, plan.mac(index), measure.level_at(time, valid, when, vdd / 2), count,
                             measure.level_at(time, ovf, when, vdd / 2)))
+    return found
+
+
+def _crossings(time, signal, level, rising):
+    above = signal > level
+    where = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    share = (level - signal[where]) / (signal[where + 1] - signal[where])
+    return time[where] + share * (time[where + 1] - time[where])
+
+
+def dis_results(table, plan, vdd):
+    """Each frame's count from its DIS pulse, which the counter counts less one cycle.
+
+    DIS rises at cycle 32 and falls at the first edge after the crossing, or at the next frame's cycle 0
+    when INT never crossed (OVF). A pulse that is not a whole number of cycles, or that the record ends
+    inside before cycle 127, is an error."""
+    time, dis = measure.need(table, "time", "dis")
+    time, dis = np.asarray(time, float), np.asarray(dis, float)
+    rises = _crossings(time, dis, vdd / 2, True)
+    falls = _crossings(time, dis, vdd / 2, False)
+    period = stimulus.PERIOD_NS * 1e-9
+    found = []
+    for index in range(len(plan.frames)):
+        begin = stimulus.edge_ns(plan.frame_edge(index) + COUNT_FIRST) * 1e-9
+        end = stimulus.edge_ns(plan.frame_edge(index) + stimulus.FRAME_CYCLES) * 1e-9
+        rise = rises[np.abs(rises - begin) < period / 4]
+        if len(rise) != 1:
+            raise ValueError(f"frame {index}: DIS does not rise once at cycle 32")
+        fall = falls[(falls > rise[0]) & (falls < end + period / 4)]
+        if not len(fall):
+            if time[-1] < _result_time(plan, index):
+                raise ValueError(f"frame {index}: the record ends before DIS fell")
+            found.append(Result(index, plan.mac(index), 1, 2 ** BITS - 1, 1))
+            continue
+        width = (fall[0] - rise[0]) / period
+        cycles = round(width)
+        if abs(width - cycles) > 0.25:
+            raise ValueError(f"frame {index}: DIS is high for {width:.2f} cycles, not a whole number")
+        if cycles >= OVERFLOW_CYCLES:
+            found.append(Result(index, plan.mac(index), 1, 2 ** BITS - 1, 1))
+        else:
+            found.append(Result(index, plan.mac(index), 1, max(0, cycles - 1 - PEDESTAL), 0))
     return found
 
 
@@ -47,6 +95,6 @@ def strobes(table, vdd):
 
 
 def frame_window(plan, index):
-    """Start and end of a frame, in seconds."""
-    start = stimulus.edge_ns(plan.frame_edge(index))
+    """Start and end of a frame's 128 periods, in seconds, a quarter period before its edges."""
+    start = stimulus.edge_ns(plan.frame_edge(index)) - stimulus.WINDOW_BEFORE_EDGE_NS
     return start * 1e-9, (start + stimulus.PERIOD_NS * stimulus.FRAME_CYCLES) * 1e-9

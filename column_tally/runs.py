@@ -4,6 +4,7 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from . import frames, measure, stimulus
@@ -27,11 +28,12 @@ class Environment:
         self.header = Path(environ["SIGNOFF_HEADER"])
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.vdd = float(environ["SIGNOFF_VDD"])
+        self.vdd_dig = float(environ.get("SIGNOFF_VDD_DIG") or environ["SIGNOFF_VDD"])
         self.corner = environ.get("SIGNOFF_CORNER", "")
         self.process = environ.get("SIGNOFF_PROCESS", "")
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.kit = Path(environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-        self.jobs = max(1, int(environ.get("COLUMN_TALLY_JOBS", "4")))
+        self.jobs = max(1, int(environ.get("COLUMN_TALLY_JOBS", "3")))
 
 
 def macro_text(folder):
@@ -51,23 +53,56 @@ def macro_text(folder):
     return macro.replace("$ROOT/build/rtl/tally_ctrl.vvp", "./tally_ctrl.vvp")
 
 
+def single_definitions(texts):
+    """Raise if a subcircuit is defined twice among the texts {source: text} that one deck includes."""
+    seen = {}
+    for source, text in texts.items():
+        for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text):
+            name = name.lower()
+            if name in seen:
+                raise ValueError(f".subckt {name} is defined in {seen[name]} and again in {source}")
+            seen[name] = source
+
+
+def _read(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the {what} {path}: {error}") from None
+
+
 def deck(environment, plan, folder):
-    """A conversion deck for one plan, written into its own folder."""
+    """A conversion deck for one plan, written into its own folder.
+
+    The run stops once the last frame's DIS has fallen, since its count is then held, and saves only
+    DIS and the result pins."""
     folder.mkdir(parents=True, exist_ok=True)
+    macro = macro_text(folder)
+    bench = (ROOT / "benches" / "column_bench.sp").read_text()
+    single_definitions({environment.netlist.name: _read(environment.netlist, "cells' netlist"),
+                        environment.kit.name: _read(environment.kit, "kit's standard cells"),
+                        "the macro and column netlists": macro, "column_bench.sp": bench})
+    last_count = stimulus.edge_ns(plan.frame_edge(len(plan.frames) - 1) + frames.COUNT_FIRST) + stimulus.PERIOD_NS / 2
+    pins = [f"count{bit}" for bit in range(frames.BITS)] + ["valid", "ovf"]
     lines = ["column-tally conversion run",
              f".include {environment.header}",
              f".include {environment.netlist}",
              f".include {environment.kit}",
-             macro_text(folder),
-             (ROOT / "benches" / "column_bench.sp").read_text(),
+             macro,
+             bench,
              *stimulus.deck_lines(plan),
              *stimulus.pin_drivers(),
+             "* power-up with the integrator discharged",
+             ".ic v(xdut.xcol.int)=0",
              ".control",
-             "save " + " ".join(f"v(count{bit})" for bit in range(frames.BITS)) + " v(valid) v(ovf)",
+             "set num_threads=1",
+             "save " + " ".join(f"v({pin})" for pin in pins) + " v(xdut.dis)",
+             f"stop when time > {last_count:g}n when v(xdut.dis) < {environment.vdd_dig / 2:g}",
              "run",
              "set wr_singlescale",
              "set wr_vecnames",
-             "wrdata pins.txt " + " ".join(f"count{bit}" for bit in range(frames.BITS)) + " valid ovf",
+             "let dis = v(xdut.dis)",
+             "wrdata pins.txt " + " ".join(pins) + " dis",
              ".endc",
              ".end"]
     path = folder / "run.sp"
@@ -75,18 +110,36 @@ def deck(environment, plan, folder):
     return path
 
 
+def _clock(moment):
+    return time.strftime("%H:%M:%S", time.localtime(moment))
+
+
 def run(environment, plan, name):
-    """Run one plan and return its frames' results. Any ngspice error is raised, never read as a count."""
+    """Run one plan and return each frame's count from its DIS pulse, checked against the pins where
+    the run held them. Any ngspice error is raised, never read as a count."""
     folder = environment.folder / name
     path = deck(environment, plan, folder)
-    print(f"run {name}: {len(plan.frames)} frames", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+    log = folder / "run.log"
+    started = time.time()
+    print(f"run {name}: {len(plan.frames)} frames, start {_clock(started)}", flush=True)
+    with open(log, "w") as stream:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 gives the CPU time of this child alone, while other runs go on beside it
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    print(f"run {name}: end {_clock(time.time())}, {time.time() - started:.0f} s, "
+          f"{usage.ru_utime + usage.ru_stime:.0f} s of CPU", flush=True)
+    if child.returncode != 0 or FAILED.search(log.read_text()):
         raise ValueError(f"ngspice failed in {folder}: see run.log")
-    results = frames.results(measure.read_table(folder / "pins.txt"), plan, environment.vdd)
-    print(f"run {name}: counts {[result.count for result in results]}", flush=True)
-    return results
+    table = measure.read_table(folder / "pins.txt")
+    found = frames.dis_results(table, plan, environment.vdd_dig)
+    held = range(len(plan.frames) - 1)
+    for pin, pulse in zip(frames.results(table, plan, environment.vdd_dig, held), found):
+        if (pin.valid, pin.count, pin.ovf) != (1, pulse.count, pulse.ovf):
+            raise ValueError(f"run {name}, frame {pin.index}: the pins read VALID {pin.valid}, COUNT {pin.count}, "
+                             f"OVF {pin.ovf}, and the DIS pulse COUNT {pulse.count}, OVF {pulse.ovf}")
+    print(f"run {name}: counts {[result.count for result in found]}", flush=True)
+    return found
 
 
 def run_all(environment, named_plans):
@@ -103,20 +156,14 @@ def cells_pattern(cells):
     return (1 << cells) - 1
 
 
-def single(cells, code):
-    """A primer frame that writes all weights 1, then one frame of this many cells at this code."""
-    return stimulus.Plan([stimulus.Frame(0, 0xFFFF, code), stimulus.Frame(cells_pattern(cells), None, code)])
+def reading(code, cells):
+    """All weights 1 written in the power-up wait, then one frame for each entry of cells, at one code."""
+    return stimulus.Plan([stimulus.Frame(cells_pattern(number), None, code) for number in cells], 0xFFFF)
 
 
-def reading(code):
-    """A primer frame that writes all weights 1, then 16 cells and 0 cells at this code."""
-    return stimulus.Plan([stimulus.Frame(0, 0xFFFF, code), stimulus.Frame(0xFFFF, None, code),
-                          stimulus.Frame(0, None, code)])
-
-
-def counts_of_reading(results):
-    """{0: count, 16: count} of a reading, which fails if a frame did not strobe or overflowed."""
-    for result in results[1:]:
+def counts(results):
+    """{cells: count} of a run of reading(), which fails if a frame did not strobe or overflowed."""
+    for result in results:
         if not result.valid or result.ovf:
             raise ValueError(f"frame {result.index} of a reading gave VALID {result.valid}, OVF {result.ovf}")
-    return {16: results[1].count, 0: results[2].count}
+    return {result.mac: result.count for result in results}

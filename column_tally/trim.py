@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 from numbers import Integral
-from typing import Callable, Mapping, Sequence, Tuple, Union
+from typing import Callable, Mapping, Tuple
 
 CODE_MIN = 0
 CODE_MAX = 15
@@ -13,7 +13,7 @@ SLOPE_LOW = 63
 SLOPE_HIGH = 65
 MAX_READINGS = 3
 
-Reading = Union[Mapping, Sequence]
+Reading = Mapping
 
 
 def ratio(code):
@@ -58,31 +58,22 @@ def _count(code, cells, value):
     return int(value)
 
 
-def check_reading(code, reading):
-    """Sample from one reading, a mapping {0: count, 16: count} or a pair (count0, count16).
+def check_reading(code, reading, cells):
+    """{cells: count} of one reading, a mapping that holds a count for each entry of cells.
 
     Raises ValueError naming the code and the fault."""
-    if isinstance(reading, Mapping):
-        values = []
-        for cells in (0, 16):
-            if cells in reading:
-                values.append(reading[cells])
-            elif str(cells) in reading:
-                values.append(reading[str(cells)])
-            else:
-                raise ValueError(f"code {code}: the count at {cells} cells is missing")
-    elif isinstance(reading, Sequence) and not isinstance(reading, (str, bytes)):
-        if len(reading) != 2:
-            raise ValueError(
-                f"code {code}: a reading holds the counts at 0 and 16 cells, got {len(reading)} values")
-        values = list(reading)
-    elif reading is None:
+    if reading is None:
         raise ValueError(f"code {code}: the reading is missing")
-    else:
-        raise ValueError(f"code {code}: a reading must be a mapping or a pair, got {type(reading).__name__}")
+    if not isinstance(reading, Mapping):
+        raise ValueError(f"code {code}: a reading must be a mapping, got {type(reading).__name__}")
+    extra = sorted(set(reading) - set(cells), key=str)
+    if extra:
+        raise ValueError(f"code {code}: the reading holds counts at {extra} cells, which were not asked")
+    return {number: _count(code, number, reading.get(number)) for number in cells}
 
-    count0 = _count(code, 0, values[0])
-    count16 = _count(code, 16, values[1])
+
+def sample(code, count0, count16):
+    """Sample of one code, which fails if the 16-cell count is not above the 0-cell count."""
     if count16 <= count0:
         raise ValueError(
             f"code {code}: the 16-cell count ({count16}) is not above the 0-cell count ({count0}),"
@@ -104,18 +95,23 @@ def best(samples):
     return min(samples, key=lambda s: (abs(s.slope - IDEAL_SLOPE), s.slope > IDEAL_SLOPE, s.code))
 
 
-def trim(read: Callable[[int], Reading]) -> TrimResult:
+def trim(read: Callable[[int, Tuple[int, ...]], Reading]) -> TrimResult:
     """Set the trim code from at most three readings.
 
-    read(code) returns the counts at 0 and 16 active cells with that code applied."""
+    read(code, cells) returns {cells: count} for each entry of cells, with that code applied. The
+    0-cell count is read once, at code 8, and stands for every code: the trim moves it by 4 (ratio - 1)
+    counts, at most 0.32 of a count across the codes."""
     samples = {}
 
+    # read at code 8 and pick a code
+    counts = check_reading(CODE_START, read(CODE_START, (16, 0)), (16, 0))
+    count0 = counts[0]
+    current = samples[CODE_START] = sample(CODE_START, count0, counts[16])
+
     def take(code):
-        samples[code] = check_reading(code, read(code))
+        samples[code] = sample(code, count0, check_reading(code, read(code, (16,)), (16,))[16])
         return samples[code]
 
-    # read at code 8 and pick a code
-    current = take(CODE_START)
     code = pick_code(current.slope)
     if code not in samples:
         current = take(code)
@@ -131,4 +127,3 @@ def trim(read: Callable[[int], Reading]) -> TrimResult:
     chosen = current if current.in_band else best(samples.values())
     error = abs(chosen.slope / IDEAL_SLOPE - 1) * 100
     return TrimResult(chosen.code, chosen.slope, tuple(samples.values()), error)
-

@@ -31,10 +31,13 @@ module tally_ctrl (
   localparam int unsigned COUNT_FIRST = 32;
   localparam int unsigned RESULT_CYCLE = 127;
   localparam int unsigned PEDESTAL = 4;
+  // Hold RST closed for 80 cycles after reset and then through the first settle phase, 9.6 us in all:
+  // VRST takes 8.6 us at ss_0C_1v08 to bring INT from 0 V to within 0.25 mV of VR.
+  localparam int unsigned POWER_UP_CYCLES = 80;
 
   logic [6:0]  cycle;
   logic        running;
-  logic        primed;
+  logic [6:0]  power_up;
   logic [6:0]  counter;
   logic [15:0] pending;
   logic [15:0] pending_data;
@@ -49,7 +52,7 @@ module tally_ctrl (
       run_next = 1'b1;
       cycle_next = cycle + 7'd1;
     end else begin
-      run_next = start;
+      run_next = start && power_up == '0;
       cycle_next = '0;
     end
   end
@@ -110,7 +113,7 @@ module tally_ctrl (
     if (!rst_n) begin
       running <= 1'b0;
       cycle <= '0;
-      primed <= 1'b0;
+      power_up <= 7'(POWER_UP_CYCLES);
       trim_q <= 4'b1000;
       rwl_en <= '0;
       chg <= 1'b0;
@@ -120,18 +123,19 @@ module tally_ctrl (
       count <= '0;
       valid <= 1'b0;
       ovf <= 1'b0;
-      busy <= 1'b0;
+      busy <= 1'b1;
       cmp_hold <= 1'b1;
     end else begin
       running <= run_next;
       cycle <= cycle_next;
-      busy <= run_next;
+      if (power_up != '0) power_up <= power_up - 7'd1;
+      busy <= run_next || power_up != '0;
       counter <= counter_next;
       dis <= dis_next;
       cmp_hold <= !dis_next;
       chg <= integrate_next;
-      // INT is held at VRST whenever it is neither charged nor discharged: in settle, from the stop to
-      // cycle 127, and while idle, so VRST has most of a frame to restore it
+      // INT is held at VRST whenever it is neither charged nor discharged: in the power-up wait, in
+      // settle, from the stop to cycle 127, and while idle, so VRST has most of a frame to restore it
       rst_int <= !integrate_next && !dis_next;
 
       if (run_next && cycle_next == '0) begin
@@ -141,9 +145,8 @@ module tally_ctrl (
         rwl_en <= '0;
       end
 
-      valid <= result_edge && primed;
+      valid <= result_edge;
       if (result_edge) begin
-        primed <= 1'b1;
         ovf <= dis_next;
         count <= dis_next ? 7'h7f : result_count;
       end

@@ -16,13 +16,15 @@ def plan():
 
 
 def pins(chosen, counts, valid_frames=None, current=-5e-6):
-    """A table of pin waveforms in which each frame shows counts[index] during its cycle 127."""
-    stop = stimulus.edge_ns(chosen.end_edge) * 1e-9
-    time = np.arange(0, stop, 10e-9)
-    table = {"time": time, "valid": np.zeros_like(time), "ovf": np.zeros_like(time), "i_vdda": np.full_like(time, current)}
+    """A table of pin waveforms up to the run's stop, in which each frame shows counts[index] during its
+    cycle 127 and a DIS pulse of counts[index] + 5 cycles from its cycle 32."""
+    stop = chosen.stop_ns * 1e-9
+    time = np.append(np.arange(0, stop, 10e-9), stop)
+    table = {"time": time, "valid": np.zeros_like(time), "ovf": np.zeros_like(time), "i_vdda": np.full_like(time, current),
+             "dis": np.zeros_like(time)}
     for bit in range(frames.BITS):
         table[f"count{bit}"] = np.zeros_like(time)
-    valid_frames = range(1, len(chosen.frames)) if valid_frames is None else valid_frames
+    valid_frames = range(len(chosen.frames)) if valid_frames is None else valid_frames
     for index, count in enumerate(counts):
         begin = stimulus.edge_ns(chosen.frame_edge(index) + 127) * 1e-9
         held = time >= begin
@@ -30,21 +32,25 @@ def pins(chosen, counts, valid_frames=None, current=-5e-6):
             table[f"count{bit}"][held] = VDD * (count >> bit & 1)
         if index in valid_frames:
             table["valid"][held & (time < begin + 100e-9)] = VDD
+        rise = stimulus.edge_ns(chosen.frame_edge(index) + 32) * 1e-9 + 1e-9
+        table["dis"][(time > rise) & (time < rise + (count + 5) * 100e-9)] = VDD
     return table
 
 
 def test_plan_gives_the_written_macs():
     chosen = plan()
-    assert [chosen.mac(index) for index in range(len(chosen.frames))] == [None, 16, 0, 8, 0]
-    assert chosen.weights_of(3) == 0xFFFF and chosen.weights_of(4) == 0
+    assert [chosen.mac(index) for index in range(len(chosen.frames))] == [16, 0, 8, 0]
+    assert chosen.weights_of(0) == 0xFFFF and chosen.weights_of(3) == 0
+    assert chosen.frame_edge(0) == stimulus.RESET_RELEASE_EDGE + 80
 
 
 @pytest.mark.parametrize("table, words", [
-    ({"frame": [{"act": 1}]}, "first frame writes"),
-    ({"weights": 1, "frame": [{"act": 1, "write": 1}]}, "nothing else"),
-    ({"frame": [{"act": 1 << 16, "write": 1}]}, "act must be"),
-    ({"frame": [{"write": 3}]}, "needs act"),
-    ({"frame": [{"act": 1, "write": 1, "trim": 16}]}, "trim must be"),
+    ({"frame": [{"act": 1}]}, "weights written in the wait"),
+    ({"weights": 1, "trim": 1, "frame": [{"act": 1}]}, "nothing else"),
+    ({"weights": 1 << 16, "frame": [{"act": 1}]}, "weights must be"),
+    ({"weights": 1, "frame": [{"act": 1 << 16}]}, "act must be"),
+    ({"weights": 1, "frame": [{"write": 3}]}, "needs act"),
+    ({"weights": 1, "frame": [{"act": 1, "trim": 16}]}, "trim must be"),
 ])
 def test_plan_garbled_fails(table, words):
     with pytest.raises(ValueError, match=words):
@@ -61,64 +67,111 @@ def test_stimulus_changes_half_a_period_before_each_edge():
     lines = stimulus.sources(chosen)
     start = next(line for line in lines if line.startswith("vs_start"))
     first = stimulus.edge_ns(chosen.frame_edge(0)) - stimulus.PERIOD_NS / 2
-    # the source is the complement, since a kit inverter drives the pin
-    assert f"{first:g}n {{vdd_dig}} {first + 0.2:g}n 0" in start
+    # the source gives the pin's own level, since a resistor drives the pin
+    assert f"{first:g}n 0 {first + 0.2:g}n {{vdd_dig}}" in start
     act = next(line for line in lines if line.startswith("vs_act0 "))
-    # ACT0 falls for frame 2 (no activation) and rises again for frame 3
-    fall = stimulus.edge_ns(chosen.frame_edge(2)) - stimulus.PERIOD_NS / 2
-    assert f"{fall + 0.2:g}n {{vdd_dig}}" in act
+    # ACT0 falls for frame 1 (no activation) and rises again for frame 2
+    fall = stimulus.edge_ns(chosen.frame_edge(1)) - stimulus.PERIOD_NS / 2
+    assert f"{fall:g}n {{vdd_dig}} {fall + 0.2:g}n 0" in act
+    # the wait's write of all ones ends before the first frame
+    wen = next(line for line in lines if line.startswith("vs_wen "))
+    release = stimulus.edge_ns(stimulus.RESET_RELEASE_EDGE + 1) - stimulus.PERIOD_NS / 2
+    assert f"{release:g}n 0 {release + 0.2:g}n {{vdd_dig}} {release + 1600:g}n {{vdd_dig}}" in wen
 
 
 def test_frames_decode_the_right_counts():
     chosen = plan()
-    found = frames.results(pins(chosen, [64, 64, 0, 32, 1]), chosen, VDD)
-    assert [result.count for result in found] == [64, 64, 0, 32, 1]
-    assert [result.error for result in found] == [False] * 5
+    found = frames.results(pins(chosen, [64, 0, 32, 1]), chosen, VDD)
+    assert [result.count for result in found] == [64, 0, 32, 1]
+    assert [result.error for result in found] == [False] * 4
 
 
-def test_frames_catch_a_wrong_count_a_bit_swap_and_a_first_strobe():
+def test_frames_catch_a_wrong_count_a_bit_swap_and_a_missing_strobe():
     chosen = plan()
-    wrong = frames.results(pins(chosen, [64, 64, 0, 29, 0]), chosen, VDD)
-    assert [result.error for result in wrong] == [False] * 3 + [True, False]
+    wrong = frames.results(pins(chosen, [64, 0, 29, 0]), chosen, VDD)
+    assert [result.error for result in wrong] == [False, False, True, False]
     # bits 3 and 4 of 20 exchanged read 12
-    swapped = pins(chosen, [64, 64, 0, 20, 0])
+    swapped = pins(chosen, [64, 0, 20, 0])
     swapped["count3"], swapped["count4"] = swapped["count4"], swapped["count3"]
-    assert frames.results(swapped, chosen, VDD)[3].count == 12
-    early = frames.results(pins(chosen, [64] * 5, valid_frames=range(5)), chosen, VDD)
-    assert early[0].error
+    assert frames.results(swapped, chosen, VDD)[2].count == 12
+    silent = frames.results(pins(chosen, [64] * 4, valid_frames=[1, 2, 3]), chosen, VDD)
+    assert silent[0].error
 
 
 def test_frames_missing_pin_fails():
     chosen = plan()
-    table = pins(chosen, [0] * 5)
+    table = pins(chosen, [0] * 4)
     del table["count6"]
     with pytest.raises(ValueError, match="count6"):
         frames.results(table, chosen, VDD)
 
 
+def test_dis_pulses_give_the_counts_floor_and_overflow():
+    chosen = plan()
+    table = pins(chosen, [64, 0, 32, 1])
+    assert [(result.count, result.ovf) for result in frames.dis_results(table, chosen, VDD)] == [(64, 0), (0, 0), (32, 0), (1, 0)]
+    # a pulse of 3 cycles (the pedestal less 2) floors at 0; one to the next frame's cycle 0 is OVF
+    short = pins(chosen, [-2, 91, 0, 0])
+    assert [(result.count, result.ovf) for result in frames.dis_results(short, chosen, VDD)[:2]] == [(0, 0), (127, 1)]
+
+
+@pytest.mark.parametrize("fault, words", [("inverted", "does not rise once"), ("half", "not a whole number"),
+                                          ("cut", "ends before DIS fell"), ("absent", "lacks dis")])
+def test_dis_faults_fail(fault, words):
+    chosen = plan()
+    table = pins(chosen, [64, 0, 32, 30])
+    if fault == "inverted":
+        table["dis"] = VDD - table["dis"]
+    elif fault == "half":
+        # frame 1's pulse of 5 cycles made half a cycle longer
+        rise = stimulus.edge_ns(chosen.frame_edge(1) + 32) * 1e-9 + 1e-9
+        table["dis"][(table["time"] > rise) & (table["time"] < rise + 550e-9)] = VDD
+    elif fault == "cut":
+        keep = table["time"] < stimulus.edge_ns(chosen.frame_edge(3) + 50) * 1e-9
+        table = {name: values[keep] for name, values in table.items()}
+    else:
+        del table["dis"]
+    with pytest.raises(ValueError, match=words):
+        frames.dis_results(table, chosen, VDD)
+
+
 def test_conversion_figures():
     chosen = plan()
-    values, lines = conversion_post.figures(pins(chosen, [64, 64, 0, 32, 1]), chosen, VDD)
+    values, lines = conversion_post.figures(pins(chosen, [64, 0, 32, 1]), chosen, VDD)
     assert values["mac_errors"] == 0
     assert values["count_zero"] == 1
     assert values["power_uw"] == pytest.approx(6.0, rel=1e-6)
     assert values["energy_pj"] == pytest.approx(6.0 * 12.8, rel=1e-6)
-    assert len(lines) == 5
+    assert len(lines) == 4
+
+
+def test_power_of_a_last_16_cell_frame_is_measured():
+    # the 16-cell frame last, drawing twice the current of the others over its own window
+    chosen = stimulus.plan({"weights": 0xFFFF, "frame": [{"act": 0, "write": 0}, {"act": 0xFFFF, "write": 0xFFFF},
+                                                        {"act": 0xFFFF}]})
+    table = pins(chosen, [0, 0, 64])
+    start, stop = frames.frame_window(chosen, 2)
+    table["i_vdda"][(table["time"] >= start) & (table["time"] <= stop)] = -10e-6
+    values, _ = conversion_post.figures(table, chosen, VDD)
+    assert values["mac_errors"] == 0
+    assert values["power_uw"] == pytest.approx(12.0, rel=2e-3)
 
 
 @pytest.mark.parametrize("zeros", [(2, 0), (0, 2)])
 def test_count_zero_is_the_larger_in_either_order(zeros):
     chosen = plan()
-    values, _ = conversion_post.figures(pins(chosen, [64, 64, zeros[0], 32, zeros[1]]), chosen, VDD)
+    values, _ = conversion_post.figures(pins(chosen, [64, zeros[0], 32, zeros[1]]), chosen, VDD)
     assert values["count_zero"] == 2
 
 
 def test_conversion_counts_a_missing_strobe_and_an_extra_one():
     chosen = plan()
-    missing, _ = conversion_post.figures(pins(chosen, [64, 64, 0, 32, 0], valid_frames=[1, 2, 4]), chosen, VDD)
+    missing, _ = conversion_post.figures(pins(chosen, [64, 0, 32, 0], valid_frames=[0, 1, 3]), chosen, VDD)
     assert missing["mac_errors"] == 1
-    extra, _ = conversion_post.figures(pins(chosen, [64, 64, 0, 32, 0], valid_frames=range(5)), chosen, VDD)
-    assert extra["mac_errors"] == 2
+    extra = pins(chosen, [64, 0, 32, 0])
+    extra["valid"][(extra["time"] > 1e-6) & (extra["time"] < 1.1e-6)] = VDD
+    values, _ = conversion_post.figures(extra, chosen, VDD)
+    assert values["mac_errors"] == 1
 
 
 def loops(margins):

@@ -24,10 +24,10 @@ class Column:
         self.conversions += 1
         return math.floor(self.base + phase + 4 * cells * self.gain * ratio(code))
 
-    def __call__(self, code):
+    def __call__(self, code, cells):
         assert 0 <= code <= 15, f"code {code} asked outside 0..15"
         self.codes.append(code)
-        return {0: self.convert(0, code), 16: self.convert(16, code)}
+        return {number: self.convert(number, code) for number in sorted(cells)}
 
 
 def report(name, result):
@@ -38,7 +38,7 @@ def report(name, result):
 
 def test_gain_0977_picks_code_10():
     # slope 62.5 at code 8 reads 63, and code 10 (ratio 1.02) is nearest 64 counts
-    column = Column(0.977, phases=(0.0, 0.5))
+    column = Column(0.977, phases=(0.0, 0.5, 0.5))
     result = trim(column)
     report("gain 0.977", result)
     assert result.readings[0].slope == 63
@@ -50,7 +50,7 @@ def test_gain_0977_picks_code_10():
 
 def test_gain_error_is_percent_of_64():
     # code 8 reads 65, code 6 reads 65 again and is in band
-    result = trim(lambda code: (4, 69))
+    result = trim(lambda code, cells: {number: 4 + 65 * (number == 16) for number in cells})
     report("slope 65 throughout", result)
     assert [s.code for s in result.readings] == [8, 6]
     assert result.code == 6
@@ -81,7 +81,7 @@ def test_gain_at_and_beyond_the_ends_of_the_range(gain, code, in_band):
 def test_rounded_slope_two_steps_off_is_fixed_by_one_step():
     # true slope 63.9 at code 8 reads 63, so code 10 is picked, two steps above the best
     # code 8; code 10 then reads 66, and one step down to 9 reads 65
-    column = Column(63.9 / 64, phases=(0.05, 0.05, 0.9, 0.9, 0.5, 0.5))
+    column = Column(63.9 / 64, phases=(0.05, 0.05, 0.9, 0.5))
     result = trim(column)
     report("gain 0.998, two steps off", result)
     assert [s.code for s in result.readings] == [8, 10, 9]
@@ -95,9 +95,9 @@ def recorded(slopes):
     """A reading that gives the slope listed for each code, and the list of codes it was asked for."""
     asked = []
 
-    def read(code):
+    def read(code, cells):
         asked.append(code)
-        return (10, 10 + slopes[code])
+        return {number: 10 + slopes[code] * (number == 16) for number in cells}
 
     return read, asked
 
@@ -119,35 +119,47 @@ def test_step_stops_at_the_clamp():
     assert (result.code, result.slope) == (15, 62)
 
 
-def test_swapped_pattern_order_fails():
-    def read(code):
-        return {0: 70, 16: 6}
+def test_zero_cells_are_read_once_at_code_8():
+    asked = []
 
-    with pytest.raises(ValueError, match=r"code 8: .*swapped"):
+    def read(code, cells):
+        asked.append((code, cells))
+        return {number: 4 + (62 if code == 8 else 64) * (number == 16) for number in cells}
+
+    result = trim(read)
+    assert asked == [(8, (16, 0)), (11, (16,))]
+    assert [(s.code, s.count0, s.slope) for s in result.readings] == [(8, 4, 62), (11, 4, 64)]
+
+
+@pytest.mark.parametrize("counts, code", [({0: 70, 16: 6}, 8), ({0: 4, 16: 6}, 11)], ids=["code 8", "second code"])
+def test_swapped_pattern_order_fails(counts, code):
+    # a swapped pair at code 8, or a 16-cell count under the 0-cell count of code 8
+    def read(asked, cells):
+        values = counts if asked == code else {0: 10, 16: 10 + 62}
+        return {number: values[number] for number in cells}
+
+    with pytest.raises(ValueError, match=rf"code {code}: .*swapped"):
         trim(read)
-    print("swapped pattern order raised ValueError")
+    print(f"swapped pattern order at code {code} raised ValueError")
 
 
 def test_missing_count_fails():
-    def read(code):
-        return {0: 6}
-
     with pytest.raises(ValueError, match=r"code 8: the count at 16 cells is missing"):
-        trim(read)
+        trim(lambda code, cells: {0: 6})
     print("missing 16-cell count raised ValueError")
 
 
 def test_missing_reading_fails():
     with pytest.raises(ValueError, match=r"code 8: the reading is missing"):
-        trim(lambda code: None)
+        trim(lambda code, cells: None)
     print("missing reading raised ValueError")
 
 
 def test_missing_reading_at_second_code_names_that_code():
-    def read(code):
-        return (4, 67) if code == 8 else {0: None, 16: 70}
+    def read(code, cells):
+        return {0: 4, 16: 67} if code == 8 else {16: None}
 
-    with pytest.raises(ValueError, match=r"code 10: the count at 0 cells is missing"):
+    with pytest.raises(ValueError, match=r"code 10: the count at 16 cells is missing"):
         trim(read)
     print("missing count at code 10 raised ValueError")
 
@@ -158,19 +170,18 @@ def test_missing_reading_at_second_code_names_that_code():
     ({0: "4", 16: 66}, "not an integer"),
     ({0: True, 16: 66}, "not an integer"),
     ({0: -1, 16: 66}, "negative"),
-    ((4, 66, 70), "got 3 values"),
-    ({0: 30, 16: 30}, "swapped"),
-    ("4 66", "mapping or a pair"),
+    ({0: 4, 16: 66, 8: 35}, "not asked"),
+    ((4, 66), "must be a mapping"),
 ])
 def test_garbled_reading_fails(reading, fault):
     with pytest.raises(ValueError, match=fault):
-        check_reading(8, reading)
+        check_reading(8, reading, (16, 0))
     print(f"{reading!r} raised ValueError ({fault})")
 
 
-def test_pair_and_mapping_agree():
-    assert check_reading(3, (4, 66)) == check_reading(3, {0: 4, 16: 66}) == Sample(3, 4, 66)
-    assert check_reading(3, {"0": 4, "16": 66}) == Sample(3, 4, 66)
+def test_reading_keeps_the_counts_asked():
+    assert check_reading(3, {0: 4, 16: 66}, (16, 0)) == {16: 66, 0: 4}
+    assert check_reading(3, {16: 66}, (16,)) == {16: 66}
 
 
 @pytest.mark.parametrize("slope, code", [(64, 8), (63, 10), (65, 6), (62, 11), (66, 5), (70, 0), (58, 15)])
@@ -199,7 +210,7 @@ def test_best_does_not_depend_on_order(candidates, chosen):
 def test_trim_picks_best_in_both_orders_of_arrival():
     # same three readings, arriving in both orders of the two out-of-band steps
     def procedure(slopes):
-        result = trim(lambda code: (4, 4 + slopes[code]))
+        result = trim(lambda code, cells: {number: 4 + slopes[code] * (number == 16) for number in cells})
         return result.code, result.slope
 
     # code 8 reads 62, code 11 reads 66, the step to 10 reads 62: 62 at 8 and 10 tie,

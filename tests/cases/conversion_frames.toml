@@ -1,10 +1,7 @@
-# Frames of the conversion bench. A frame's write arrives in its settle and integrate phases,
-# is applied from its cycle 32 and is read by the next frame.
-
-# first frame after reset, not VALID: the cells hold their power-up state and INT starts from 0 V (.ic in the deck)
-[[frame]]
-act = 0xffff
-write = 0xffff
+# Frames of the conversion bench. The weights are written in the power-up wait, with INT starting
+# from 0 V (.ic in the deck), so the first frame shows that the wait brings INT to VR. A frame's write
+# arrives in its settle and integrate phases, is applied from its cycle 32 and is read by the next frame.
+weights = 0xffff
 
 # 16 cells
 [[frame]]

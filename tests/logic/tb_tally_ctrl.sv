@@ -5,6 +5,7 @@
 module tb_tally_ctrl;
 
   localparam real PERIOD = 100.0;
+  localparam int POWER_UP_CYCLES = 80;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -82,11 +83,11 @@ module tb_tally_ctrl;
   logic last_ovf;
 
   always @(posedge clk) begin
+    if (unknown(outputs)) begin
+      if (unknown_edges == 0) $display("unknown output at %0t ns: %b", $time, outputs);
+      unknown_edges++;
+    end
     if (rst_n) begin
-      if (unknown(outputs)) begin
-        if (unknown_edges == 0) $display("unknown output at %0t ns: %b", $time, outputs);
-        unknown_edges++;
-      end
       if (|wwl && |rwl_en) wordline_writes++;
       if (ones(wwl) > 1) double_writes++;
       if (|wwl && wbl == wblb) double_writes++;
@@ -137,6 +138,31 @@ module tb_tally_ctrl;
     overflow = ovf;
   endtask
 
+  // the cycles after RST_N rises: INT held at VRST, wordlines off, START ignored
+  task automatic power_up_wait(output int faults);
+    faults = 0;
+    repeat (POWER_UP_CYCLES) begin
+      @(posedge clk);
+      #1;
+      if (!busy || !rst_int || rwl_en != '0 || chg || dis || valid) begin
+        if (faults == 0) $display("power-up wait broken at %0t ns: %b", $time, outputs);
+        faults++;
+      end
+    end
+  endtask
+
+  // the frame that START, held high through the wait, begins at the next edge
+  task automatic first_frame(input string name, input logic [15:0] activations, input int mac);
+    @(posedge clk);
+    #1;
+    expect_true(busy && rwl_en == activations, {name, ": the first frame begins at the edge after the wait"});
+    repeat (127) @(posedge clk);
+    #1;
+    expect_true(valid && count == 7'(4 * mac) && !ovf,
+                $sformatf("%s: the first frame is VALID with COUNT %0d for a MAC of %0d", name, count, mac));
+    $display("frame %s: MAC %0d, COUNT %0d, VALID %0d", name, mac, count, valid);
+  endtask
+
   task automatic check_mac(input string name, input logic [15:0] pattern, input logic [15:0] activations);
     bit strobe, overflow;
     logic [6:0] result;
@@ -152,25 +178,30 @@ module tb_tally_ctrl;
   initial begin
     bit strobe, overflow;
     logic [6:0] result;
-    int chg_cycles, dis_cycles, rst_cycles, trim_seen;
+    int chg_cycles, dis_cycles, rst_cycles, trim_seen, faults, strobes_before;
 
     rst_n = 1'b0;
     $display("reset test");
+    #1;
+    expect_true(!unknown(outputs), "outputs are known as soon as RST_N falls");
     #(3.3 * PERIOD);
-    expect_true(!unknown(outputs),
-                "outputs are known while RST_N is low");
-    expect_true(rwl_en == '0 && wwl == '0 && !chg && !dis && rst_int, "reset holds the column idle");
+    expect_true(!unknown(outputs), "outputs are known while RST_N is low");
+    expect_true(rwl_en == '0 && wwl == '0 && !chg && !dis && rst_int && busy && !valid,
+                "reset holds the column idle with INT at VRST and BUSY high");
+
+    $display("power-up wait, with START held high and the weights written in it");
+    @(negedge clk);
     rst_n = 1'b1;
-    repeat (3) @(posedge clk);
-
-    $display("writes while idle");
-    write_pattern(16'hffff);
-    repeat (4) @(posedge clk);
-    expect_true(weights == 16'hffff, "an idle write pattern is applied");
-
-    $display("first frame after reset");
-    run_frame(16'hffff, strobe, result, overflow);
-    expect_true(!strobe, "the first frame after reset is not VALID");
+    act = 16'hffff;
+    start = 1'b1;
+    fork
+      power_up_wait(faults);
+      write_pattern(16'hffff);
+    join
+    expect_true(faults == 0, $sformatf("%0d cycles of wait hold INT at VRST with no frame (%0d faults)",
+                                        POWER_UP_CYCLES, faults));
+    expect_true(weights == 16'hffff, "a pattern written from the first cycle is applied within the wait");
+    first_frame("first", 16'hffff, 16);
 
     $display("back-to-back frames 16, 0, 16");
     check_mac("all", 16'hffff, 16'hffff);
@@ -235,6 +266,23 @@ module tb_tally_ctrl;
     expect_true(overflow && result == 7'h7f, "OVF with COUNT held at its top when INT never crosses");
     stuck_high = 1'b0;
     check_mac("after OVF", 16'h5a3c, 16'hffff);
+
+    $display("reset in the count phase of a frame");
+    @(posedge clk);
+    #1;
+    strobes_before = valid_seen;
+    repeat (49) @(posedge clk);
+    #(PERIOD / 4);
+    rst_n = 1'b0;
+    #1;
+    expect_true(!unknown(outputs) && rst_int && !dis && !chg && rwl_en == '0 && busy && !valid,
+                "reset stops a frame at once and holds INT at VRST");
+    @(negedge clk);
+    rst_n = 1'b1;
+    power_up_wait(faults);
+    expect_true(faults == 0, $sformatf("the wait starts again after a second reset (%0d faults)", faults));
+    expect_true(valid_seen == strobes_before, "neither the interrupted frame nor the wait strobes VALID");
+    first_frame("after a second reset", 16'hffff, ones(weights));
 
     @(negedge clk);
     start = 1'b0;
