@@ -13,9 +13,17 @@ iref bench iref {iref}
 rref iref 0 10g
 cref iref 0 2p
 
-* clock through a kit inverter
-vs_clk s_clk 0 pulse({vdd_dig} 0 50n 0.2n 0.2n 49.8n 100n)
-xpin_clk clk s_clk vdd 0 sg13g2_inv_2
+* clock, behind the same source resistance as the other pins
+* ngspice cuts the step after each breakpoint to a tenth of the step before it. A kit inverter's output
+* edge held that step near 20 ps to the end of the source's edge, where the linear edge lets it grow, so
+* an idle clock edge takes about 18 points instead of 24.
+vs_clk s_clk 0 pulse(0 {vdd_dig} 50n 0.2n 0.2n 49.8n 100n)
+rpin_clk s_clk clk 1k
+
+* end of each rising clock edge, as a breakpoint
+* ngspice's pulse source can drop the end of the edge that starts its period and step over the whole
+* edge, so this source, which drives nothing, marks that corner from inside its own period.
+vmark_clk mark_clk 0 pulse(0 0 0.2n 50n 0.2n 49.8n 100n)
 
 * macro
 xdut vdda vdd 0 iref clk rst_n start act15 act14 act13 act12 act11 act10 act9 act8 act7 act6 act5 act4 act3 act2
@@ -36,6 +44,8 @@ cl_busy busy 0 10f
 
 * gear integration: with the default trapezoidal rule the slow corner stops on "timestep too small" at a
 * clock edge. A shunt of 1 TOhm on every node, as in the ratio bench, lets mismatch samples pass the first
-* clock edge, and moves no current by more than about 1 pA.
-.option method=gear rshunt=1e12
+* clock edge, and moves no current by more than about 1 pA. With the clock behind a resistor the
+* conversion stopped at the first clock edge at any itl4 from 10 to 100 and passed from 101 on: a retry at
+* a smaller step starts from the failed iterate, since the OSDI models take no prediction.
+.option method=gear rshunt=1e12 itl4=200
 .tran 50n {t_stop} 0 50n

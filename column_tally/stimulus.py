@@ -6,9 +6,14 @@ import tomllib
 PERIOD_NS = 100.0
 FIRST_EDGE_NS = 50.0
 FRAME_CYCLES = 128
+POWER_UP_CYCLES = 80
 RESET_RELEASE_EDGE = 2
-FIRST_FRAME_EDGE = 3
+FIRST_FRAME_EDGE = RESET_RELEASE_EDGE + POWER_UP_CYCLES
 ROWS = 16
+# Runs stop an eighth of a period before a rising edge, and each frame's power window lies a quarter
+# period before its edges, so the last frame's window ends inside the record.
+STOP_BEFORE_EDGE_NS = PERIOD_NS / 8
+WINDOW_BEFORE_EDGE_NS = PERIOD_NS / 4
 
 
 @dataclasses.dataclass
@@ -20,7 +25,10 @@ class Frame:
 
 @dataclasses.dataclass
 class Plan:
+    """Weights written in the power-up wait, then frames back to back, each of them VALID."""
+
     frames: list
+    weights: int
     start_edge: int = FIRST_FRAME_EDGE
     write_cycle: int = 5
 
@@ -29,20 +37,24 @@ class Plan:
         return self.start_edge + FRAME_CYCLES * index
 
     def weights_of(self, index):
-        """Weights that frame index reads: the pattern written during an earlier frame, or None at power-up."""
-        weights = None
+        """Weights that frame index reads: the pattern written in the wait or during an earlier frame."""
+        weights = self.weights
         for frame in self.frames[:index]:
             if frame.write is not None:
                 weights = frame.write
         return weights
 
     def mac(self, index):
-        weights = self.weights_of(index)
-        return None if weights is None else bin(weights & self.frames[index].act).count("1")
+        return bin(self.weights_of(index) & self.frames[index].act).count("1")
 
     @property
     def end_edge(self):
         return self.frame_edge(len(self.frames) - 1) + FRAME_CYCLES
+
+    @property
+    def stop_ns(self):
+        """End of a run: after the last frame's cycle 127 and before the edge that would begin the next."""
+        return edge_ns(self.end_edge) - STOP_BEFORE_EDGE_NS
 
 
 def edge_ns(edge):
@@ -56,7 +68,7 @@ def _check_word(value, bits, what):
 
 
 def load(path):
-    """A plan from a TOML file: one [[frame]] table a frame."""
+    """A plan from a TOML file: the weights written in the wait, and one [[frame]] table a frame."""
     try:
         with open(path, "rb") as stream:
             table = tomllib.load(stream)
@@ -66,8 +78,8 @@ def load(path):
 
 
 def plan(table):
-    if set(table) - {"frame"} or not table.get("frame"):
-        raise ValueError("a frame plan holds one [[frame]] table a frame, and nothing else")
+    if set(table) - {"weights", "frame"} or "weights" not in table or not table.get("frame"):
+        raise ValueError("a frame plan holds the weights written in the wait and one [[frame]] table a frame, and nothing else")
     frames = []
     for number, entry in enumerate(table["frame"]):
         unknown = set(entry) - {"act", "write", "trim"}
@@ -77,9 +89,7 @@ def plan(table):
         frames.append(Frame(_check_word(entry["act"], ROWS, f"frame {number} act"),
                             None if write is None else _check_word(write, ROWS, f"frame {number} write"),
                             _check_word(entry.get("trim", 8), 4, f"frame {number} trim")))
-    if frames[0].write is None:
-        raise ValueError("the first frame writes the weights that the later frames read")
-    return Plan(frames)
+    return Plan(frames, _check_word(table["weights"], ROWS, "weights"))
 
 
 class _Wave:
@@ -97,10 +107,10 @@ class _Wave:
         self.points += [(time, self.points[-1][1]), (time + 0.2, level)]
 
     def text(self, name, node):
-        """The source of the complement, since a kit inverter drives the pin."""
+        """The source at the pin's own level, since a resistor drives the pin."""
         if len(self.points) == 1:
-            return f"v{name} {node} 0 {'0' if self.points[0][1] else '{vdd_dig}'}"
-        pairs = " ".join(f"{time:g}n {'0' if level else '{vdd_dig}'}" for time, level in self.points)
+            return f"v{name} {node} 0 {'{vdd_dig}' if self.points[0][1] else '0'}"
+        pairs = " ".join(f"{time:g}n {'{vdd_dig}' if level else '0'}" for time, level in self.points)
         return f"v{name} {node} 0 pwl({pairs})"
 
 
@@ -115,13 +125,14 @@ def _write_burst(waves, first_edge, pattern):
 
 
 def sources(plan):
-    """The PWL sources, on nodes s_PIN, that drive the macro's digital pins through kit inverters."""
+    """The PWL sources, on nodes s_PIN, that drive the macro's digital pins through pin_drivers()."""
     names = ["rst_n", "start", "wen", "wdata", *(f"waddr{bit}" for bit in range(4)),
              *(f"trim{bit}" for bit in range(4)), *(f"act{row}" for row in range(ROWS))]
     waves = {name: _Wave() for name in names}
     for bit in range(4):
         waves[f"trim{bit}"] = _Wave(plan.frames[0].trim >> bit & 1)
     waves["rst_n"].set(RESET_RELEASE_EDGE, 1)
+    _write_burst(waves, RESET_RELEASE_EDGE + 1, plan.weights)
 
     for index, frame in enumerate(plan.frames):
         edge = plan.frame_edge(index)
@@ -138,12 +149,14 @@ def sources(plan):
 
 def deck_lines(plan):
     """Sources and the tran length, as lines for a deck."""
-    stop = edge_ns(plan.end_edge) - PERIOD_NS / 4
-    return [*sources(plan), f".param t_stop={stop:g}n"]
+    return [*sources(plan), f".param t_stop={plan.stop_ns:g}n"]
 
 
 def pin_drivers():
-    """Kit inverters from each source node s_PIN onto the macro's pin, so every pin sees a real edge."""
+    """1 kOhm, about the output resistance of a small kit driver, from each source node s_PIN onto the macro's pin.
+
+    A resistor rather than a kit inverter: the pins feed the logic's bridge, which draws no current, and
+    an inverter a pin made a tenth of the devices evaluated at every Newton iteration."""
     names = ["rst_n", "start", "wen", "wdata", *(f"waddr{bit}" for bit in range(4)),
              *(f"trim{bit}" for bit in range(4)), *(f"act{row}" for row in range(ROWS))]
-    return [f"xpin_{name} {name} s_{name} vdd 0 sg13g2_inv_1" for name in names]
+    return [f"rpin_{name} s_{name} {name} 1k" for name in names]
