@@ -1,12 +1,9 @@
 * column_dc: the column around its read-out for DC benches, included by ratio.sp and compliance.sp
 *
-* The including deck sets .param vdd, vdd_dig, code and iref, holds OUTP and OUTN, and
-* brings the cells: rwl_bias, mirror_bias, vr_buffer, vr_ref, ref_bank, rwl_driver, cim_cell,
-* mirror_core and the kit's sg13g2_buf_1 and sg13g2_buf_16.
-
-* supplies
-vdda vdda 0 {vdd}
-vdd vdd 0 {vdd_dig}
+* The including deck sets .param vdd, vdd_dig and iref, drives the supplies vdda and vdd, the
+* trim inputs s_trim3 to s_trim0 and the row enable s_en, holds OUTP and OUTN, and brings the
+* cells: rwl_bias, mirror_bias, vr_buffer, vr_ref, ref_bank, rwl_driver, cim_cell, mirror_core
+* and the kit's sg13g2_buf_1 and sg13g2_buf_16.
 
 * bench current source: IREF, 10 GOhm output resistance, 2 pF of pin and cable
 vbench bench 0 {vdd}
@@ -22,10 +19,6 @@ xref rwlh rblr rbl vdda 0 ref_bank
 xcore rbl rblr outp outn vbp vbn trim3 trim2 trim1 trim0 vdda 0 mirror_core
 
 * trim code through kit buffers
-vs_trim3 s_trim3 0 {vdd_dig*floor(code/8)}
-vs_trim2 s_trim2 0 {vdd_dig*(floor(code/4)-2*floor(code/8))}
-vs_trim1 s_trim1 0 {vdd_dig*(floor(code/2)-2*floor(code/4))}
-vs_trim0 s_trim0 0 {vdd_dig*(code-2*floor(code/2))}
 xpin_trim3 trim3 s_trim3 vdd 0 sg13g2_buf_1
 xpin_trim2 trim2 s_trim2 vdd 0 sg13g2_buf_1
 xpin_trim1 trim1 s_trim1 vdd 0 sg13g2_buf_1
@@ -42,84 +35,68 @@ xpin_wwl wwl s_wwl vdd 0 sg13g2_buf_1
 xpin_wbl wbl s_wbl vdd 0 sg13g2_buf_16
 xpin_wblb wblb s_wblb vdd 0 sg13g2_buf_16
 
-* sixteen rows
-vs_en0 s_en0 0 {vdd_dig}
-xpin_en0 en0 s_en0 vdd 0 sg13g2_buf_1
+* sixteen rows, enabled together from s_en
+xpin_en0 en0 s_en vdd 0 sg13g2_buf_1
 xdriver0 en0 rwlh rwl0 vdd 0 rwl_driver
 xcell0 wwl wbl wblb rwl0 rbl vdd 0 cim_cell
 
-vs_en1 s_en1 0 {vdd_dig}
-xpin_en1 en1 s_en1 vdd 0 sg13g2_buf_1
+xpin_en1 en1 s_en vdd 0 sg13g2_buf_1
 xdriver1 en1 rwlh rwl1 vdd 0 rwl_driver
 xcell1 wwl wbl wblb rwl1 rbl vdd 0 cim_cell
 
-vs_en2 s_en2 0 {vdd_dig}
-xpin_en2 en2 s_en2 vdd 0 sg13g2_buf_1
+xpin_en2 en2 s_en vdd 0 sg13g2_buf_1
 xdriver2 en2 rwlh rwl2 vdd 0 rwl_driver
 xcell2 wwl wbl wblb rwl2 rbl vdd 0 cim_cell
 
-vs_en3 s_en3 0 {vdd_dig}
-xpin_en3 en3 s_en3 vdd 0 sg13g2_buf_1
+xpin_en3 en3 s_en vdd 0 sg13g2_buf_1
 xdriver3 en3 rwlh rwl3 vdd 0 rwl_driver
 xcell3 wwl wbl wblb rwl3 rbl vdd 0 cim_cell
 
-vs_en4 s_en4 0 {vdd_dig}
-xpin_en4 en4 s_en4 vdd 0 sg13g2_buf_1
+xpin_en4 en4 s_en vdd 0 sg13g2_buf_1
 xdriver4 en4 rwlh rwl4 vdd 0 rwl_driver
 xcell4 wwl wbl wblb rwl4 rbl vdd 0 cim_cell
 
-vs_en5 s_en5 0 {vdd_dig}
-xpin_en5 en5 s_en5 vdd 0 sg13g2_buf_1
+xpin_en5 en5 s_en vdd 0 sg13g2_buf_1
 xdriver5 en5 rwlh rwl5 vdd 0 rwl_driver
 xcell5 wwl wbl wblb rwl5 rbl vdd 0 cim_cell
 
-vs_en6 s_en6 0 {vdd_dig}
-xpin_en6 en6 s_en6 vdd 0 sg13g2_buf_1
+xpin_en6 en6 s_en vdd 0 sg13g2_buf_1
 xdriver6 en6 rwlh rwl6 vdd 0 rwl_driver
 xcell6 wwl wbl wblb rwl6 rbl vdd 0 cim_cell
 
-vs_en7 s_en7 0 {vdd_dig}
-xpin_en7 en7 s_en7 vdd 0 sg13g2_buf_1
+xpin_en7 en7 s_en vdd 0 sg13g2_buf_1
 xdriver7 en7 rwlh rwl7 vdd 0 rwl_driver
 xcell7 wwl wbl wblb rwl7 rbl vdd 0 cim_cell
 
-vs_en8 s_en8 0 {vdd_dig}
-xpin_en8 en8 s_en8 vdd 0 sg13g2_buf_1
+xpin_en8 en8 s_en vdd 0 sg13g2_buf_1
 xdriver8 en8 rwlh rwl8 vdd 0 rwl_driver
 xcell8 wwl wbl wblb rwl8 rbl vdd 0 cim_cell
 
-vs_en9 s_en9 0 {vdd_dig}
-xpin_en9 en9 s_en9 vdd 0 sg13g2_buf_1
+xpin_en9 en9 s_en vdd 0 sg13g2_buf_1
 xdriver9 en9 rwlh rwl9 vdd 0 rwl_driver
 xcell9 wwl wbl wblb rwl9 rbl vdd 0 cim_cell
 
-vs_en10 s_en10 0 {vdd_dig}
-xpin_en10 en10 s_en10 vdd 0 sg13g2_buf_1
+xpin_en10 en10 s_en vdd 0 sg13g2_buf_1
 xdriver10 en10 rwlh rwl10 vdd 0 rwl_driver
 xcell10 wwl wbl wblb rwl10 rbl vdd 0 cim_cell
 
-vs_en11 s_en11 0 {vdd_dig}
-xpin_en11 en11 s_en11 vdd 0 sg13g2_buf_1
+xpin_en11 en11 s_en vdd 0 sg13g2_buf_1
 xdriver11 en11 rwlh rwl11 vdd 0 rwl_driver
 xcell11 wwl wbl wblb rwl11 rbl vdd 0 cim_cell
 
-vs_en12 s_en12 0 {vdd_dig}
-xpin_en12 en12 s_en12 vdd 0 sg13g2_buf_1
+xpin_en12 en12 s_en vdd 0 sg13g2_buf_1
 xdriver12 en12 rwlh rwl12 vdd 0 rwl_driver
 xcell12 wwl wbl wblb rwl12 rbl vdd 0 cim_cell
 
-vs_en13 s_en13 0 {vdd_dig}
-xpin_en13 en13 s_en13 vdd 0 sg13g2_buf_1
+xpin_en13 en13 s_en vdd 0 sg13g2_buf_1
 xdriver13 en13 rwlh rwl13 vdd 0 rwl_driver
 xcell13 wwl wbl wblb rwl13 rbl vdd 0 cim_cell
 
-vs_en14 s_en14 0 {vdd_dig}
-xpin_en14 en14 s_en14 vdd 0 sg13g2_buf_1
+xpin_en14 en14 s_en vdd 0 sg13g2_buf_1
 xdriver14 en14 rwlh rwl14 vdd 0 rwl_driver
 xcell14 wwl wbl wblb rwl14 rbl vdd 0 cim_cell
 
-vs_en15 s_en15 0 {vdd_dig}
-xpin_en15 en15 s_en15 vdd 0 sg13g2_buf_1
+xpin_en15 en15 s_en vdd 0 sg13g2_buf_1
 xdriver15 en15 rwlh rwl15 vdd 0 rwl_driver
 xcell15 wwl wbl wblb rwl15 rbl vdd 0 cim_cell
 

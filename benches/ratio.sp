@@ -14,9 +14,35 @@
 .param vdd=1.2 vdd_dig=1.2
 .param code=8
 .param iref=100n
-* A shunt of 1 TOhm on every node lets a few mismatch samples converge, and
-* moves no current by more than 2 pA.
+* A shunt of 1 TOhm on every node moves no current by more than 2 pA.
 .option method=gear reltol=1e-4 rshunt=1e12
+
+* The ratio comes from a transient that starts with every node at 0 V, ramps the
+* supplies, writes the cells and lets each state settle, so no operating point is
+* needed. States, 10 us each after a 50 us start: pedestal alone at the deck's code,
+* 16 cells, 16 cells at code 15, the pedestal at code 15, the pedestal at code 0,
+* 16 cells at code 0. Each reading is the average over the last 1 us of its state.
+.param t_on=50u t_state=10u
+
+* supplies
+vdda vdda 0 pwl(0 0 1u {vdd})
+vdd vdd 0 pwl(0 0 1u {vdd_dig})
+
+* row enable, on in the 2nd, 3rd and 6th states
+vs_en s_en 0 pwl(0 0 {t_on} 0 {t_on+0.2n} {vdd_dig} {t_on+2*t_state} {vdd_dig}
++ {t_on+2*t_state+0.2n} 0 {t_on+4*t_state} 0 {t_on+4*t_state+0.2n} {vdd_dig})
+
+* trim bits of the deck's code, all on in the 3rd and 4th states, all off after
+.param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+vs_trim3 s_trim3 0 pwl(0 0 1u {vdd_dig*bit3} {t_on+t_state} {vdd_dig*bit3} {t_on+t_state+0.2n} {vdd_dig}
++ {t_on+3*t_state} {vdd_dig} {t_on+3*t_state+0.2n} 0)
+vs_trim2 s_trim2 0 pwl(0 0 1u {vdd_dig*bit2} {t_on+t_state} {vdd_dig*bit2} {t_on+t_state+0.2n} {vdd_dig}
++ {t_on+3*t_state} {vdd_dig} {t_on+3*t_state+0.2n} 0)
+vs_trim1 s_trim1 0 pwl(0 0 1u {vdd_dig*bit1} {t_on+t_state} {vdd_dig*bit1} {t_on+t_state+0.2n} {vdd_dig}
++ {t_on+3*t_state} {vdd_dig} {t_on+3*t_state+0.2n} 0)
+vs_trim0 s_trim0 0 pwl(0 0 1u {vdd_dig*bit0} {t_on+t_state} {vdd_dig*bit0} {t_on+t_state+0.2n} {vdd_dig}
++ {t_on+3*t_state} {vdd_dig} {t_on+3*t_state+0.2n} 0)
 
 .include column_dc.sp
 
@@ -27,113 +53,35 @@ vwin mid win 0.19
 vout_p outp mid 0
 vout_n mid outn 0
 
+.tran 20n 100u 0 100n uic
+
 .control
 set num_threads=1
+save i(vout_p) i(vout_n) v(vdda) v(mid)
+run
 
-* pedestal alone at the deck's code
-alter vs_en0 dc=0
-alter vs_en1 dc=0
-alter vs_en2 dc=0
-alter vs_en3 dc=0
-alter vs_en4 dc=0
-alter vs_en5 dc=0
-alter vs_en6 dc=0
-alter vs_en7 dc=0
-alter vs_en8 dc=0
-alter vs_en9 dc=0
-alter vs_en10 dc=0
-alter vs_en11 dc=0
-alter vs_en12 dc=0
-alter vs_en13 dc=0
-alter vs_en14 dc=0
-alter vs_en15 dc=0
-op
-let i_outp0 = i(vout_p)
-let vdda_v = v(vdda)
-let window_mid = v(mid)
-print i_outp0 vdda_v window_mid
-set vdd_logic = $&v(vdd)
-set pedestal = $&i_outp0
+* average of the last microsecond of each state
+meas tran outp_pedestal avg i(vout_p) from=49u to=50u
+meas tran outp_full avg i(vout_p) from=59u to=60u
+meas tran outn_full avg i(vout_n) from=59u to=60u
+meas tran outp_full15 avg i(vout_p) from=69u to=70u
+meas tran outn_full15 avg i(vout_n) from=69u to=70u
+meas tran outp_pedestal15 avg i(vout_p) from=79u to=80u
+meas tran outp_pedestal0 avg i(vout_p) from=89u to=90u
+meas tran outp_full0 avg i(vout_p) from=99u to=100u
+meas tran outn_full0 avg i(vout_n) from=99u to=100u
+meas tran vdda_end find v(vdda) at=100u
+meas tran mid_end find v(mid) at=100u
 
-* 16 cells
-alter vs_en0 dc=$vdd_logic
-alter vs_en1 dc=$vdd_logic
-alter vs_en2 dc=$vdd_logic
-alter vs_en3 dc=$vdd_logic
-alter vs_en4 dc=$vdd_logic
-alter vs_en5 dc=$vdd_logic
-alter vs_en6 dc=$vdd_logic
-alter vs_en7 dc=$vdd_logic
-alter vs_en8 dc=$vdd_logic
-alter vs_en9 dc=$vdd_logic
-alter vs_en10 dc=$vdd_logic
-alter vs_en11 dc=$vdd_logic
-alter vs_en12 dc=$vdd_logic
-alter vs_en13 dc=$vdd_logic
-alter vs_en14 dc=$vdd_logic
-alter vs_en15 dc=$vdd_logic
-op
-let i_outp16 = i(vout_p)
-let i_outn = i(vout_n)
-let ratio = (i_outp16 - $pedestal) / (4 * i_outn)
-print i_outp16 i_outn ratio
-
-* code 15, 16 cells and then the pedestal alone
-alter vs_trim3 dc=$vdd_logic
-alter vs_trim2 dc=$vdd_logic
-alter vs_trim1 dc=$vdd_logic
-alter vs_trim0 dc=$vdd_logic
-op
-let full = i(vout_p)
-let reference = i(vout_n)
-set full = $&full
-set reference = $&reference
-alter vs_en0 dc=0
-alter vs_en1 dc=0
-alter vs_en2 dc=0
-alter vs_en3 dc=0
-alter vs_en4 dc=0
-alter vs_en5 dc=0
-alter vs_en6 dc=0
-alter vs_en7 dc=0
-alter vs_en8 dc=0
-alter vs_en9 dc=0
-alter vs_en10 dc=0
-alter vs_en11 dc=0
-alter vs_en12 dc=0
-alter vs_en13 dc=0
-alter vs_en14 dc=0
-alter vs_en15 dc=0
-op
-let ratio_code15 = ($full - i(vout_p)) / (4 * $reference)
-print ratio_code15
-
-* code 0, pedestal alone and then 16 cells
-alter vs_trim3 dc=0
-alter vs_trim2 dc=0
-alter vs_trim1 dc=0
-alter vs_trim0 dc=0
-op
-let outp = i(vout_p)
-set pedestal = $&outp
-alter vs_en0 dc=$vdd_logic
-alter vs_en1 dc=$vdd_logic
-alter vs_en2 dc=$vdd_logic
-alter vs_en3 dc=$vdd_logic
-alter vs_en4 dc=$vdd_logic
-alter vs_en5 dc=$vdd_logic
-alter vs_en6 dc=$vdd_logic
-alter vs_en7 dc=$vdd_logic
-alter vs_en8 dc=$vdd_logic
-alter vs_en9 dc=$vdd_logic
-alter vs_en10 dc=$vdd_logic
-alter vs_en11 dc=$vdd_logic
-alter vs_en12 dc=$vdd_logic
-alter vs_en13 dc=$vdd_logic
-alter vs_en14 dc=$vdd_logic
-alter vs_en15 dc=$vdd_logic
-op
-let ratio_code0 = (i(vout_p) - $pedestal) / (4 * i(vout_n))
-print ratio_code0
+* figures
+let i_outp0 = outp_pedestal
+let vdda_v = vdda_end
+let window_mid = mid_end
+let i_outp16 = outp_full
+let i_outn = outn_full
+let ratio = (outp_full - outp_pedestal) / (4 * outn_full)
+let ratio_code15 = (outp_full15 - outp_pedestal15) / (4 * outn_full15)
+let ratio_code0 = (outp_full0 - outp_pedestal0) / (4 * outn_full0)
+print i_outp0 vdda_v window_mid i_outp16 i_outn ratio ratio_code15 ratio_code0
 .endc
 .end

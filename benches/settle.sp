@@ -58,7 +58,7 @@ xpin_wwl wwl s_wwl vdd 0 sg13g2_buf_1
 xpin_wbl wbl s_wbl vdd 0 sg13g2_buf_16
 xpin_wblb wblb s_wblb vdd 0 sg13g2_buf_16
 
-* nine rows, the ninth switched on at t_step
+* nine rows on, the ninth switched on at t_step
 vs_en0 s_en0 0 {vdd_dig}
 xpin_en0 en0 s_en0 vdd 0 sg13g2_buf_1
 xdriver0 en0 rwlh rwl0 vdd 0 rwl_driver
@@ -112,6 +112,43 @@ xpin_en8 en8 s_en8 vdd 0 sg13g2_buf_1
 xdriver8 en8 rwlh rwl8 vdd 0 rwl_driver
 xcell8 wwl wbl wblb rwl8 rbl vdd 0 cim_cell
 cw_rwl8 rwl8 0 4f
+
+* the other seven rows, off, as the column holds them
+vs_off s_off 0 0
+xpin_en9 en9 s_off vdd 0 sg13g2_buf_1
+xdriver9 en9 rwlh rwl9 vdd 0 rwl_driver
+xcell9 wwl wbl wblb rwl9 rbl vdd 0 cim_cell
+cw_rwl9 rwl9 0 4f
+
+xpin_en10 en10 s_off vdd 0 sg13g2_buf_1
+xdriver10 en10 rwlh rwl10 vdd 0 rwl_driver
+xcell10 wwl wbl wblb rwl10 rbl vdd 0 cim_cell
+cw_rwl10 rwl10 0 4f
+
+xpin_en11 en11 s_off vdd 0 sg13g2_buf_1
+xdriver11 en11 rwlh rwl11 vdd 0 rwl_driver
+xcell11 wwl wbl wblb rwl11 rbl vdd 0 cim_cell
+cw_rwl11 rwl11 0 4f
+
+xpin_en12 en12 s_off vdd 0 sg13g2_buf_1
+xdriver12 en12 rwlh rwl12 vdd 0 rwl_driver
+xcell12 wwl wbl wblb rwl12 rbl vdd 0 cim_cell
+cw_rwl12 rwl12 0 4f
+
+xpin_en13 en13 s_off vdd 0 sg13g2_buf_1
+xdriver13 en13 rwlh rwl13 vdd 0 rwl_driver
+xcell13 wwl wbl wblb rwl13 rbl vdd 0 cim_cell
+cw_rwl13 rwl13 0 4f
+
+xpin_en14 en14 s_off vdd 0 sg13g2_buf_1
+xdriver14 en14 rwlh rwl14 vdd 0 rwl_driver
+xcell14 wwl wbl wblb rwl14 rbl vdd 0 cim_cell
+cw_rwl14 rwl14 0 4f
+
+xpin_en15 en15 s_off vdd 0 sg13g2_buf_1
+xdriver15 en15 rwlh rwl15 vdd 0 rwl_driver
+xcell15 wwl wbl wblb rwl15 rbl vdd 0 cim_cell
+cw_rwl15 rwl15 0 4f
 
 * estimated wire loads, as in the column netlist
 cw_rbl rbl 0 20f
