@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/column_tally.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all rtl generated test conversion sizing signoff clean
+.PHONY: all rtl generated test conversion sizing crossings signoff clean
 
 all: rtl
 
@@ -29,6 +29,10 @@ conversion: rtl
 
 sizing:
 	$(PYTHON) tools/sizing/gmid_tables.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: rtl
+	$(PYTHON) tools/crossings/run.py
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -18,8 +18,11 @@ comparator stops the count at the first decision below VR, after which INT is he
 buffer of VR, until the next integration. At cycle 127 COUNT and VALID update.
 COUNT is the count less the pedestal's 4, floored at 0.
 
-The first frame after reset is never VALID. A write that arrives in the settle or integrate phase
-is held for its row and applied from cycle 32, one row every two cycles, so a full pattern written
+After RST_N rises the macro waits 80 cycles with BUSY high and START ignored, while RST holds INT
+at VRST, so even from 0 V INT reaches VR before the first frame (8.6 us at ss_0C_1v08). Writes are
+applied in this wait, one row every two cycles, so a pattern written from the first cycle after
+reset is in place for the first frame, which is VALID. A write that arrives in the settle or
+integrate phase of a frame is held for its row and applied from cycle 32, so a full pattern written
 during one frame is in place for the next.
 
 Supplies and reference
@@ -31,23 +34,27 @@ Item          Requirement
 VDDA, VDD     1.08 to 1.32 V, tied to one voltage (within 10 mV of each other)
 IREF          100 nA sourced into the pin, 95 to 105 nA, output resistance 1 GOhm or more
 CLK           10 MHz, rise and fall of a kit standard cell
+RST_N         low for 25 us after the supplies are up
 Temperature   0 to 70 C
 ============  ===========================================================================
 
 VDD and VDDA must be the same voltage, because the logic signals enter the analog blocks with no
-level shifters. The IREF range is set by the integrator window: at 105 nA, trim code 15 and a
-capacitor 10% low, 17 units charge INT by 0.43 V, the most that the column mirror's compliance at
-1.08 V allows.
+level shifters. VR takes 24.5 us after a 1 us supply ramp at ss_0C_1v08 to settle within 0.25 mV,
+which is why RST_N must stay low for 25 us. The IREF range is set by the integrator window: at
+105 nA, trim code 15, a capacitor 10% low and the unit current 5.7% high (3 sigma of its mismatch),
+17 units charge INT by 0.449 V, which leaves the column mirror's knee 5.9 mV above the window's top
+at ff, 70 C and 1.08 V, the least of every corner at both supply ends (compliance bench).
 
 Trim
 ----
 
 The gain is set once in production with TRIM[3:0]. Code c sets the output mirror ratio to
-0.92 + 0.01 c; code 8 is 1.00. Use ``column_tally.trim.trim(read)``, where ``read(code)`` returns
-the counts at 0 and 16 active cells with that code applied. It reads at code 8, picks a code, and
-steps by one until the slope reads 63 to 65 counts, with at most three readings. A reading whose
-16-cell count is not above its 0-cell count (a swapped pattern order) or that lacks a count raises
-``ValueError``.
+0.92 + 0.01 c; code 8 is 1.00. Use ``column_tally.trim.trim(read)``, where ``read(code, cells)`` returns
+a count for each number of active cells asked, with that code applied. It reads 16 and 0 cells at
+code 8, picks a code, and reads 16 cells at that code and then at steps of one until the slope reads
+63 to 65 counts, with at most three readings. The 0-cell count is read once, at code 8, because the
+trim moves it by at most 0.32 count. A reading whose 16-cell count is not above the 0-cell count (a
+swapped pattern order), or that lacks a count, raises ``ValueError``.
 
 Characteristics
 ---------------

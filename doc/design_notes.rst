@@ -43,6 +43,19 @@ Mismatch samples that did not converge
    One or two of 30 mismatch operating points failed. Nodesets on the analog nodes and a 1 TOhm shunt
    on every node (2 pA at most) let all 30 converge.
 
+Ratio taken from a transient fallback
+   Even so, one of the 30 mismatch samples at tt_27C_1v20 reached its operating point only after gmin
+   and source stepping had failed, through ngspice's transient fallback, which can leave a latch
+   metastable. The ratio bench now has no operating point. It starts a transient with every node at
+   0 V, ramps both supplies over 1 us with the write wordlines high, so every latch is written to 1,
+   and reads each state as the average of the last microsecond of its window. The column took about
+   40 us to start up (RWLREF and the replica's drain creep for 30 us), so the first window is 50 us.
+   When 16 rows switch on, the gate-source capacitance of M1 and M2 kicks VBP up by 25 mV and VBN down
+   by 15 mV, and the NMOS mirror's output is still 1.6% high 3 us later and back within 0.01% after
+   7 us, so each later state lasts 10 us. At tt_27C_1v20 without mismatch the transient gives the
+   operating point's ratios to five digits (0.98573, 1.0539 and 0.90762 at codes 8, 15 and 0) in
+   10 s of one core.
+
 False phase margins from the loop break
    A 1e9 H and 1 F break gave an ill-conditioned AC solution, and a mirror loop read 450 degrees at tt,
    which would have passed. The opened gate now follows the input through a buffered 1e6 s low-pass
@@ -100,11 +113,55 @@ Floating stack node
    The node between the two halves of an off row's stack solved to 2.58 V in the operating point. The
    benches switch rows on, off and on again before they measure.
 
+Leakage of off cells
+   The plan budgets 0.1 count of leakage at ff_70C_1v32. An off row whose cell stores 1 leaks
+   0.36 nA (0.36% of a unit) through its current stack at V_GS = 0 (operating point of one cell at
+   ff_70C_1v32 with RBL at 0.6 V). A wordline 0.1 V below ground cuts it 16 times, which would need a
+   negative rail, and the Q switch is on in such a cell, so its length does not help. Sixteen such
+   cells leak 5.7 nA, 0.23 count, which is now the budget. The leakage falls linearly with the number
+   of active cells, so it moves the offset and the gain, which the two-point trim removes, and leaves
+   the INL. The count at zero cells reads 1 at ff_70C_1v32 (conversion bench), at its limit.
+
 One-row switch-on
    The budget of 0.1% within 50 ns is not met: the active reference ports are 0.24 to 0.46% low at 50 ns.
    The stack's own current follows its gate with a time constant of about 9 ns, and even with an ideal
    RWLH the 12 mV dips leave 0.04 to 0.16% at 50 ns. The settle row (1% in 200 ns) is measured by the
    settle bench.
+
+RWLH offset in one mismatch sample
+   In the trim bench over 10 mismatch samples at tt_27C_1v20, sample 7 read a slope of 52 counts at
+   code 8 and 54 at code 15, a gain error of 15.6%. RWLH sat 127 mV above RWLREF, so each cell carried
+   several unit currents and the column mirror compressed. The buffer copied a minimum-size diode XNX
+   by 15 into XN2 behind a first stage of gain about five with no high-impedance node, so every current
+   error at X reached the input divided only by the pair's gm. XNX's threshold spread moved the ratio
+   by a factor of several, and the offset reached 8.9 mV one sigma over 40 seeds. Cutting the sink
+   from five to four units raised it to 15.7 mV, because the gain fell while XNX's mismatch stayed.
+   The buffer is now a two-stage Miller amplifier: a 32 um2 PMOS pair, a mirror load of 1.5u/15u
+   devices at gm/ID 11, XN2 in weak inversion against a 2.0 uA pull-up, and 0.66 pF with 105 kOhm
+   from X to RWLH. With a first-stage gain near 100 only the pair and the mirror reach the input. Over
+   30 samples at tt_27C_1v20 the offset is 1.0 mV one sigma and 2.7 mV at most, of which about
+   -0.8 mV is systematic, because X rests 0.1 V below NB. The first stage integrates the error, so the
+   charge that a row takes from RWLH returns as an overshoot of equal area, 0.7% of the settle band
+   at ss_0C_1v08. The larger pair raises the RWLREF dip at the 16-row switch-on to 9 mV, which has
+   settled within 300 ns.
+
+Loop margins without wire loads
+   The inner nodes of the loops carried no wire capacitance, and node X of the first RWLH buffer lost
+   about 0.7 degree per fF, 43 degrees with 20 fF at ff_70C_1v32 with bcs passives. Every inner node of
+   a loop now carries its estimated wire load as a capacitor in its cell, at 0.2 fF/um of Metal2 over
+   the lengths of a compact layout: X, NB, TAIL and CZ of rwl_bias (10, 8, 6 and 5 fF), x1, x2, tail
+   and cz of vr_buffer (6, 10, 5 and 5 fF), and d_col, d_ref and d_n of mirror_core (20, 20 and
+   10 fF). The Miller buffer loses 0.05 degree per fF at X. The least margin of any loop is 65.3
+   degrees, the RWLH buffer with 16 wordlines on at ff, 70 C and 1.08 V.
+
+Integrator window without the unit current's spread
+   The window was computed for an exact unit current at 105 nA, code 15 and a capacitor 10% low. Every
+   cell copies IREF through the replica, so the replica-to-cell mismatch, the RWLH offset and the
+   column mirror's own mismatch all scale the charge. The 17-unit column output at code 8 spreads by
+   1.9% one sigma over 30 mismatch samples at tt_27C_1v20 (ratio bench), so the compliance bench now
+   runs IREF at 105 nA times 1.057, and the window's top rises from VR + 0.424 V to VR + 0.449 V. The
+   bench runs every corner at 1.08 and 1.32 V. The least headroom is 5.9 mV, at ff, 70 C and 1.08 V,
+   where the knee is lowest because Mf's V_SG is smallest.
 
 Logic and mixed-signal runs
 ---------------------------
@@ -182,29 +239,53 @@ Mismatch samples stopped at the first clock edge
    sample 2 also with reltol=1e-4, cshunt=1e-16 or gmin=1e-15; a maximum step of 10 ns did not help.
    The whole-column decks now carry rshunt=1e12, which moves no current by more than about 1 pA.
 
-RWLH offset in one mismatch sample (open)
-   In the trim bench over 10 mismatch samples at tt_27C_1v20 (``signoff sim signoff/column_tally.toml
-   trim --samples 10``), sample 7 read a slope of 52 counts at code 8 and 54 at code 15, a gain error of
-   15.6%; the other nine trimmed to within 1.6%. A rerun of its deck with more nodes saved showed RWLH
-   127 mV above RWLREF at rest, so each cell carried several unit currents, RBL fell to 0.11 V at 16
-   cells and the column mirror compressed. Its operating point gave the cause: the output device XN2 of
-   rwl_bias carried 1.55 uA while its diode XNX carried 0.70 uA, a ratio of 2.2 where the sizes set 15.
-   XNX is a single minimum device (0.15 um by 0.13 um), whose threshold mismatch moves this ratio by a
-   factor of several. The input pair must then supply XNX's extra current, which its 1.2 uA tail can do
-   only by leaving one side nearly off. The standalone block over 40 seeds gives 8.9 mV of offset sigma
-   (22.9 mV at most), but the tail of that distribution reaches the pair's limit.
-   Attempt 1: the sink was cut from five to four units so that XNX carries 200 nA, with XN2 at eight
-   fingers against a 1.6 uA pull-up. Over the same 40 seeds the sigma rose to 15.7 mV (37.4 mV at
-   most), because the first stage's gain fell while XNX's mismatch stayed; it was not kept. A fix needs
-   XNX and XN2 matched at an area that keeps the ratio within about 10%, with the X node's pole kept
-   above the crossover, and it waits for the next issue; the row gain_error stays in signoff/pending.
+Timestep too small after a dropped clock corner
+   In every CI run the sweep bench's run of 1 cell at code 10 stopped at 17.15 us, where a rising
+   clock edge starts the clock source's period. There ngspice's pulse source placed itself 3e-22 s
+   before the corner, asked for a breakpoint at the current time, which ngspice ignores, and set none
+   at the end of the 0.2 ns edge. The next step, 0.9 ns, crossed the whole edge, Newton failed, and
+   every retry down to 5e-19 s failed as well. The saved deck reproduced the stop after 123 s of one
+   core. With the logic's outputs replayed from a recording in place of d_cosim the run passed, and
+   the shim had no event and asked for no breakpoint at that time, so the logic is not involved; the
+   missing breakpoint was found in ngspice's breakpoint calls. About half the rising corners of a run
+   fall short this way, and a run passes them only while its first step after the corner is shorter
+   than the edge. A 0 V pulse source that drives nothing, vmark_clk in ``benches/column_bench.sp``,
+   now marks the end of every rising edge from inside its own period. The deck that stopped takes a
+   first step of 20 ps there and runs through, and the conversion bench's counts, power and energy at
+   tt are unchanged in every printed digit.
 
-Timestep stops that remain (open)
-   After the delay and shunt changes above, the whole CI run (``.ci/run`` on a clean clone) made about
-   70 whole-column ngspice runs, and one stopped: the sweep bench's run of 1 cell at code 10, at
-   17.15 us, a rising clock edge in the count phase, with "timestep too small ... cause unrecorded".
-   The same deck had run through in the ``signoff sim`` run of the sweep bench before the 1 TOhm shunt
-   was added. Every stop seen so far lands on a clock edge where the saved analog nodes are at rest,
-   which points at the event-driven part (the bridges and d_cosim) rather than the circuit; the cause
-   is not found. Until it is, a whole-column run can stop in about one of 60 runs, and that run gives
-   no figure.
+Newton failure ends a whole-column run (open)
+   A variant of the conversion deck, with 1 kOhm pin drivers and xtrtol=2, stopped 4 ns into a
+   comparator decision at 19.40 us. A 0.77 ns step failed Newton, and so did every retry down to
+   5e-19 s, which points at retries that start from the failed iterate. The same deck at the default
+   tolerance ran through. Any step whose Newton solve fails can therefore stop a run.
+
+Primer frame in every whole-column run
+   The first frame after reset was not VALID, because INT starts from 0 V, so every whole-column run
+   spent 12.8 us before its first count. tally_ctrl now holds RST closed for 80 cycles after RST_N
+   rises, with BUSY high and START ignored, and the first frame is VALID. VRST brings INT from 0 V to
+   within 0.25 mV of VR in 8.6 us at ss_0C_1v08 and 4.8 us at tt, and the wait and the first settle
+   phase give it 9.6 us. Weight writes are applied in the wait.
+
+The 0-cell count read at every trim code
+   Each trim reading ran a primer, 16 cells and 0 cells. The 0-cell count is the pedestal unit through
+   the trimmed mirror and moves by at most 0.32 count across the codes, so the trim reads it once at
+   code 8, and each later reading is one 16-cell frame.
+
+Runs that went on after the count was held
+   Trim and sweep runs ran to the last frame's cycle 127, and the sweep ran each of its 17 points
+   after its own primer. The runs now stop once the last frame's DIS has fallen, read each count from
+   its DIS pulse, and check it against the COUNT pins of every frame whose cycle 127 is in the record.
+   The sweep converts its points in three runs, each falling from its largest count to its smallest.
+
+Power window outside the record
+   The conversion post measured power over a whole frame, while the deck stopped a quarter period
+   before the last frame ended, so a plan whose 16-cell frame came last voided every row. The window
+   now lies a quarter period before the frame's edges and the deck stops an eighth of a period before
+   the edge, and a test measures such a plan.
+
+vr_buffer defined twice
+   Every trim and sweep run printed "redefinition of .subckt vr_buffer, ignored". The benches listed
+   vr_buffer beside vr_ref, and signoff writes a listed cell's children into the run's netlist as
+   well. The benches list vr_ref alone, and a whole-column run fails if any subcircuit is defined
+   twice.

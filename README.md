@@ -97,20 +97,21 @@ measurements):
 | VDDA, VDD, VSS | supply | analog and logic supplies, 1.08 to 1.32 V, tied to one voltage (within 10 mV), common ground |
 | IREF | analog in | 100 nA sourced into the pin, 95 to 105 nA |
 | CLK | in | 10 MHz clock |
-| RST_N | in | asynchronous reset, active low |
-| START | in | starts a frame at the next rising edge; held high, frames run back to back |
+| RST_N | in | asynchronous reset, active low; hold it low for 25 us after the supplies are up, so VR has settled, and the macro then waits 80 cycles with INT held at VRST |
+| START | in | starts a frame at the next rising edge once the power-up wait has ended; held high, frames run back to back |
 | ACT[15:0] | in | activations, sampled at cycle 0 |
-| WEN, WADDR[3:0], WDATA | in | weight write, queued for each row and applied while the wordlines are off |
+| WEN, WADDR[3:0], WDATA | in | weight write, queued for each row and applied while the wordlines are off, also in the power-up wait |
 | TRIM[3:0] | in | gain trim, sampled at cycle 0; code c gives a mirror ratio of 0.92 + 0.01 c |
 | COUNT[6:0] | out | result: 4 counts per active cell that stores a 1 |
-| VALID | out | one-cycle strobe at cycle 127 with a new COUNT; never after the first frame after reset |
+| VALID | out | one-cycle strobe at cycle 127 of every frame, with a new COUNT |
 | OVF | out | INT never crossed VR; COUNT is held at 127 |
-| BUSY | out | a frame is running |
+| BUSY | out | high while RST_N is low, through the power-up wait, and while a frame runs |
 
 ## Conversion
 
 | Cycles | Phase | What happens |
 |---|---|---|
+| 80 cycles after RST_N rises | power-up wait | RST holds INT at VRST, wordlines off, START ignored, BUSY high, writes applied one row every two cycles; with START high the first frame begins at the 81st rising edge and is VALID |
 | 0 to 15 | settle | ACT and TRIM sampled, wordlines on, INT reset to VRST, column output on its dump node VDMP |
 | 16 to 31 | integrate | CHG steers the column output onto INT for exactly 16 cycles |
 | 32 on | count | wordlines off, DIS steers the NMOS mirror onto INT, the comparator decides at each falling edge, the counter counts rising edges while INT is above VR |
