@@ -145,6 +145,14 @@ RWLH offset in one mismatch sample
    at ss_0C_1v08. The larger pair raises the RWLREF dip at the 16-row switch-on to 9 mV, which has
    settled within 300 ns.
 
+Settling at the fast corner
+   The crossings (``make crossings``) showed the settle bench at 197.3 ns at ff, 70 C and 1.08 V and
+   163 ns at ss with bcs passives, against 85.1 ns at ss_0C_1v08, the row's corner; ff_70C_1v32 itself
+   reads 191.6 ns. The column current dips 10% when the ninth row takes its charge from RWLH and then
+   overshoots by 1.2% at 160 ns, because the Miller buffer returns the dip's area, and the overshoot
+   decays with a time constant of about 150 ns. The row's 200 ns still holds, so the case is kept as
+   the project's own row settle_hot_low_supply rather than mended now.
+
 Loop margins without wire loads
    The inner nodes of the loops carried no wire capacitance, and node X of the first RWLH buffer lost
    about 0.7 degree per fF, 43 degrees with 20 fF at ff_70C_1v32 with bcs passives. Every inner node of
