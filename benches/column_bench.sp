@@ -44,8 +44,10 @@ cl_busy busy 0 10f
 
 * gear integration: with the default trapezoidal rule the slow corner stops on "timestep too small" at a
 * clock edge. A shunt of 1 TOhm on every node, as in the ratio bench, lets mismatch samples pass the first
-* clock edge, and moves no current by more than about 1 pA. With the clock behind a resistor the
-* conversion stopped at the first clock edge at any itl4 from 10 to 100 and passed from 101 on: a retry at
-* a smaller step starts from the failed iterate, since the OSDI models take no prediction.
-.option method=gear rshunt=1e12 itl4=200
+* clock edge, and moves no current by more than about 1 pA. A time point whose Newton solve fails is
+* retried at smaller steps, which helps only on nodes that hold capacitance, so a mismatch sample stopped
+* at the first clock edge on "trouble with node iref" at every step down to 6e-20 s. A shunt of 1 aF on
+* every node gives each node a capacitor, far below any wire load; itl4=200 passes the nominal deck's
+* first clock edge, which stopped at any itl4 up to 100.
+.option method=gear rshunt=1e12 itl4=200 cshunt=1e-18
 .tran 50n {t_stop} 0 50n

@@ -262,11 +262,30 @@ Timestep too small after a dropped clock corner
    first step of 20 ps there and runs through, and the conversion bench's counts, power and energy at
    tt are unchanged in every printed digit.
 
-Newton failure ends a whole-column run (open)
-   A variant of the conversion deck, with 1 kOhm pin drivers and xtrtol=2, stopped 4 ns into a
-   comparator decision at 19.40 us. A 0.77 ns step failed Newton, and so did every retry down to
-   5e-19 s, which points at retries that start from the failed iterate. The same deck at the default
-   tolerance ran through. Any step whose Newton solve fails can therefore stop a run.
+Newton failures that no smaller step cures
+   A variant of the conversion deck with 1 kOhm pin drivers and xtrtol=2 stopped 4 ns into a
+   comparator decision at 19.40 us, the nominal deck with the clock behind a resistor stopped 0.46 ns
+   after the first rising clock edge at any itl4 up to 100, and in the CI run mismatch sample 2 of the
+   trim bench stopped at 50.53 ns, again just after the first clock edge, with "trouble with node iref".
+   In each a step failed Newton and so did every retry down to 6e-20 s. A shorter step makes Newton
+   easier only on nodes that hold capacitance, and the retries start from the failed iterate, since
+   the OSDI models take no prediction. The whole-column decks carry itl4=200 and cshunt=1e-18, which
+   gives every node 1 aF, far below any wire load. The saved deck of sample 2 runs through with the
+   shunt (counts 62 and 0). Cut at 1.5 us, it also passed the edge with cshunt=1e-19, gmin=1e-15 or
+   reltol=1e-4, and stopped there with itl4=1000 alone.
+
+Clock and pin drivers took a third of a frame
+   A frame of the conversion bench took 88 s of one core at tt_27C_1v20, about 8,400 points at 4.5
+   Newton iterations each, 91% of it in device evaluation. An idle cycle took 48 points: ngspice cuts
+   the step after a breakpoint to a tenth of the step before it, and the clock inverter's output edge
+   held the step near 20 ps to the end of each 0.2 ns source edge, so the step restarted near 2 ps and
+   took 15 points to grow back to 50 ns. The 28 kit inverters on the input pins cost a sixth of the
+   device evaluation, for pins whose load, the logic's bridge, draws no current. The clock and the pins
+   are now sources with 0.2 ns edges behind 1 kOhm. An idle cycle takes 37 points, and a frame 59 s at
+   tt_27C_1v20 and 57 s at ss_0C_1v08, with the same counts. The comparator's clock still comes from
+   the kit OR gate. Raising trtol with xtrtol biases the count (4 added one count to every frame at
+   tt), a clock without breakpoints stopped on a step that ran onto an edge, and 1 ns clock edges took
+   more points, so none of these is used.
 
 Primer frame in every whole-column run
    The first frame after reset was not VALID, because INT starts from 0 V, so every whole-column run

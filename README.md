@@ -79,7 +79,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the li
 
 ## Commands
 
-Run one conversion of the whole column at the typical corner, which prints each frame's count:
+Run one conversion of the whole column at the typical corner, which prints each frame's count (the
+power-up wait and four frames, about 4.5 minutes of one core):
 
     make conversion
 
@@ -88,7 +89,9 @@ measurements):
 
     make test
 
-`make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`).
+`make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make crossings` runs
+each block's shortest bench at the crossings of the ranges that the locked corners leave out and writes
+`doc/crossings.rst`; it is not part of CI.
 
 ## Pins
 
@@ -131,6 +134,7 @@ bit, so all 16 rows can be written during one frame; one row is written every tw
 | `benches/` | ngspice decks and the command benches that signoff runs |
 | `column_tally/` | the trim procedure, the stimulus of whole-column runs and the measurements |
 | `tools/sizing/` | gm/ID and delay tables from ngspice sweeps, written into `build/sizing/` |
+| `tools/crossings/` | the crossings configuration and the script that writes `doc/crossings.rst` |
 | `tests/` | pytest tests, the RTL bench in `tests/logic`, test inputs in `tests/cases`, planted faults in `tests/faults` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | the datasheet, the design review, the design notes and the sizing note |
