@@ -44,10 +44,10 @@ cl_busy busy 0 10f
 
 * gear integration: with the default trapezoidal rule the slow corner stops on "timestep too small" at a
 * clock edge. A shunt of 1 TOhm on every node, as in the ratio bench, lets mismatch samples pass the first
-* clock edge, and moves no current by more than about 1 pA. A time point whose Newton solve fails is
-* retried at smaller steps, which helps only on nodes that hold capacitance, so a mismatch sample stopped
-* at the first clock edge on "trouble with node iref" at every step down to 6e-20 s. A shunt of 1 aF on
-* every node gives each node a capacitor, far below any wire load; itl4=200 passes the nominal deck's
-* first clock edge, which stopped at any itl4 up to 100.
-.option method=gear rshunt=1e12 itl4=200 cshunt=1e-18
+* clock edge, and moves no current by more than about 1 pA. Mismatch samples of the trim bench stopped
+* just after the first clock edge on "trouble with node iref" or "xbias.rd", the replica's nodes, at every
+* retry down to 6e-20 s. They run through with gmin at 1e-15 in place of 1e-12, which is also closer to
+* the nA currents of the column, and with a shunt of 1 aF on every node, far below any wire load;
+* itl4=200 passes the nominal deck's first clock edge, which stopped at any itl4 up to 100.
+.option method=gear rshunt=1e12 itl4=200 cshunt=1e-18 gmin=1e-15
 .tran 50n {t_stop} 0 50n

@@ -264,15 +264,18 @@ Timestep too small after a dropped clock corner
 
 Newton failures that no smaller step cures
    A variant of the conversion deck with 1 kOhm pin drivers and xtrtol=2 stopped 4 ns into a
-   comparator decision at 19.40 us, the nominal deck with the clock behind a resistor stopped 0.46 ns
-   after the first rising clock edge at any itl4 up to 100, and in the CI run mismatch sample 2 of the
-   trim bench stopped at 50.53 ns, again just after the first clock edge, with "trouble with node iref".
-   In each a step failed Newton and so did every retry down to 6e-20 s. A shorter step makes Newton
-   easier only on nodes that hold capacitance, and the retries start from the failed iterate, since
-   the OSDI models take no prediction. The whole-column decks carry itl4=200 and cshunt=1e-18, which
-   gives every node 1 aF, far below any wire load. The saved deck of sample 2 runs through with the
-   shunt (counts 62 and 0). Cut at 1.5 us, it also passed the edge with cshunt=1e-19, gmin=1e-15 or
-   reltol=1e-4, and stopped there with itl4=1000 alone.
+   comparator decision at 19.40 us, and the nominal deck with the clock behind a resistor stopped
+   0.46 ns after the first rising clock edge at any itl4 up to 100. In a CI run, mismatch sample 2 of
+   the trim bench stopped at 50.53 ns, again just after the first clock edge, with "trouble with node
+   iref", and with a 1 aF shunt on every node sample 3 then stopped at 50.63 ns on the replica's node
+   xbias.rd. In each a step failed Newton and so did every retry down to 6e-20 s; the retries start
+   from the failed iterate, since the OSDI models take no prediction. Cut at 1.5 us, the saved deck of
+   sample 2 passed the edge with cshunt=1e-19, gmin=1e-15 or reltol=1e-4 and stopped with itl4=1000,
+   and that of sample 3 passed with gmin=1e-15, cshunt=1e-16, reltol=1e-4 or no .ic on INT and stopped
+   with abstol=1e-11. The whole-column decks carry itl4=200, cshunt=1e-18 and gmin=1e-15 (the default
+   is 1e-12, a pA a volt across every junction of circuits whose units are 100 nA); reltol=1e-4 costs
+   half as much CPU again. The cause inside ngspice and the models is not found, so a run can still
+   stop on a time point that no retry passes.
 
 Clock and pin drivers took a third of a frame
    A frame of the conversion bench took 88 s of one core at tt_27C_1v20, about 8,400 points at 4.5
