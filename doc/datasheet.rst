@@ -59,28 +59,32 @@ swapped pattern order), or that lacks a count, raises ``ValueError``.
 Characteristics
 ---------------
 
-Schematic figures, each from ``signoff sim signoff/column_tally.toml BENCH`` at the corners named
-(the bench is named in the last column). The specification's limit stands beside each; a row not
-met is listed in ``signoff/pending``.
+Schematic figures from the CI run of ``.ci/run`` on commit 514a539 (``signoff run
+signoff/column_tally.toml``), at the corners named; the last column names the bench. Whole-column
+figures come from the transistors. The specification's limit stands beside each; a row not met is
+listed in ``signoff/pending``.
 
-====================================  ======================  =====================  ==============  ==========
-Characteristic                        Condition               Value                  Limit           Bench
-====================================  ======================  =====================  ==============  ==========
-Conversion time                       10 MHz clock            12.8 us (128 cycles)   --              --
-Counts per active cell                code 8                  4                      --              conversion
-MAC errors                            each of five corners    0 in 4 VALID frames    0               conversion
-COUNT at 0 cells                      ff_70C_1v32             1                      at most 1       conversion
-VDDA power, 16 cells                  tt_27C_1v20             12.0 uW                at most 16 uW   conversion
-Energy per conversion                 tt_27C_1v20             153.7 pJ               80 pJ, stretch  conversion
-INL after trim, endpoint fit          tt_27C_1v20             0.25 cell              at most 0.5     sweep
-Gain error after trim                 tt, 10 samples          0 to 1.56% in nine;    at most 3%      trim
-                                                              15.6% in one (open)
-Ratio sigma over mean, before trim    tt, 30 samples          1.26%                  at most 2%      ratio
-Ratio drift after trim                0 to 70 C, 1.08-1.32 V  at most 1.09% (ff)     at most 2%      drift
-Settling, 8 to 9 cells, 1%            ss_0C_1v08              99.5 ns                at most 200 ns  settle
-Least phase margin                    five corners            52.6 deg (ff, RWLH)    at least 45     stability
-Mirror knee above window top          105 nA, code 15         53 mV (sf) or more     at least 0      compliance
-====================================  ======================  =====================  ==============  ==========
+====================================  ========================  =====================  ==============  ==========
+Characteristic                        Condition                 Value                  Limit           Bench
+====================================  ========================  =====================  ==============  ==========
+Conversion time                       10 MHz clock              12.8 us (128 cycles)   --              --
+Power-up wait after RST_N             10 MHz clock              8 us (80 cycles)       --              --
+Counts per active cell                trimmed                   4                      --              conversion
+MAC errors                            each of five corners      0 in 4 VALID frames    0               conversion
+COUNT at 0 cells                      ff_70C_1v32               1                      at most 1       conversion
+VDDA power, 16 cells                  tt_27C_1v20               12.2 uW                at most 16 uW   conversion
+Energy per conversion                 tt_27C_1v20               156.1 pJ               80 pJ, stretch  conversion
+INL after trim, endpoint fit          tt_27C_1v20, transistors  0.25 cell              at most 0.5     sweep
+Gain error after trim                 tt, 10 samples            at most 1.56%          at most 3%      trim
+Ratio sigma over mean, before trim    tt, 30 samples            1.72%                  at most 2%      ratio
+Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.88% (ff)     at most 2%      drift
+Settling, 8 to 9 cells, 1%            ss_0C_1v08                85.1 ns                at most 200 ns  settle
+Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          197.3 ns               at most 200 ns  settle
+Least phase margin                    five corners              65.6 deg (ff, RWLH)    at least 45     stability
+Mirror knee above window top          105 nA, code 15, +3 sig.  5.9 mV (ff, 1.08 V)    at least 0      compliance
+RWLH offset against RWLREF            tt, 30 samples            2.68 mV at most,       6 mV, 2 mV      rwlh_offset
+                                                                1.01 mV one sigma
+====================================  ========================  =====================  ==============  ==========
 
 The trim code that the procedure picked at tt_27C_1v20 without mismatch is 10 (the sweep bench); the
 ratio at code 8 sits 0.9 to 1.8% below 1 at every corner (drift bench) because RBL lies below RBLR at 16 cells.
@@ -90,15 +94,14 @@ Curves
 
 .. figure:: conversion.png
 
-   INT and VR over the conversion bench's frames at tt_27C_1v20 (schematic), from ``signoff sim
-   signoff/column_tally.toml conversion --corner tt_27C_1v20``: a primer frame from a discharged
-   integrator, then 16 cells, no activation, 8 cells and no weight. Outside the integrate and count
-   phases RST holds INT at VRST.
+   INT and VR over the conversion bench at tt_27C_1v20 (schematic), from the CI run on commit
+   514a539: the power-up wait, which brings INT from 0 V to VR while the weights are written, then
+   16 cells, no activation, 8 cells and no weight. Outside the integrate and count phases RST holds
+   INT at VRST.
 
 .. figure:: sweep.png
 
-   COUNT against active cells after trim at tt_27C_1v20 (schematic), from ``signoff sim
-   signoff/column_tally.toml sweep --corner tt_27C_1v20``, with the line through COUNT(0) and
-   COUNT(16). The INL is 0.25 cell, one count at 2 cells. The other corners' linearity waits for the
-   real-number model.
+   COUNT against active cells after trim at tt_27C_1v20 (schematic, transistors), from the CI run on
+   commit 514a539, with the line through COUNT(0) and COUNT(16). The INL is 0.25 cell, one count at
+   3 cells. The other corners' linearity waits for the real-number model.
 

@@ -273,9 +273,10 @@ Newton failures that no smaller step cures
    sample 2 passed the edge with cshunt=1e-19, gmin=1e-15 or reltol=1e-4 and stopped with itl4=1000,
    and that of sample 3 passed with gmin=1e-15, cshunt=1e-16, reltol=1e-4 or no .ic on INT and stopped
    with abstol=1e-11. The whole-column decks carry itl4=200, cshunt=1e-18 and gmin=1e-15 (the default
-   is 1e-12, a pA a volt across every junction of circuits whose units are 100 nA); reltol=1e-4 costs
-   half as much CPU again. The cause inside ngspice and the models is not found, so a run can still
-   stop on a time point that no retry passes.
+   is 1e-12, a pA a volt across every junction of circuits whose units are 100 nA). reltol=1e-4 is
+   not used, because it took 354 s against about 195 s on the deck of the earlier stop at a quiet clock
+   edge. The cause inside ngspice and the models is not found, so a run can still stop on a time point
+   that no retry passes.
 
 Clock and pin drivers took a third of a frame
    A frame of the conversion bench took 88 s of one core at tt_27C_1v20, about 8,400 points at 4.5

@@ -41,7 +41,8 @@ is listed as not run.
      - A 3 uA RWLH buffer; mirror biases from RWLREF, which nothing switches; current benches hold the
        real bias blocks.
      - ``benches/rwlh_switch_on.sp`` at the five corners (16 rows within 0.05% at 1.2 us is met; one row
-       within 0.1% at 50 ns is not met, see the design notes); settle bench at ss_0C_1v08: 99.5 ns.
+       within 0.1% at 50 ns is not met, see the design notes); settle bench at ss_0C_1v08: 85.1 ns in the
+       CI run on commit 514a539.
    * - R4
      - A transistor sweep at every corner exceeds the CPU budget and the serial time limit.
      - serious
@@ -75,8 +76,8 @@ is listed as not run.
      - The trim reads at code 8, picks a code and steps by one until the slope reads 63 to 65 counts,
        with at most three readings.
      - ``tests/test_trim.py`` (known answers, the swapped and missing readings) and the trim bench over
-       10 mismatch samples: nine trim to within 1.56%, with one to two readings at codes 8 to 15;
-       sample 7 reads 15.6% because RWLH sits 127 mV off (open, see the design notes).
+       10 mismatch samples in the CI run on commit 514a539: every sample within 1.56%, with two
+       readings at codes 6 to 15 (first build: 15.6% in one sample, see B1).
    * - M1
      - The power budget gave more than 80 pJ a frame.
      - minor
@@ -86,12 +87,13 @@ is listed as not run.
      - A 30-sample sigma is known to about 13%.
      - minor
      - The ratio budget is 1.5%.
-     - Ratio bench over 30 samples: sigma over mean 1.26%.
+     - Ratio bench over 30 samples: sigma over mean 1.72% in the CI run (1.26% in the first build,
+       whose rwl_bias held fewer devices and so drew other samples).
    * - M3
      - The settle band was not defined.
      - minor
      - 1% of the final mirrored current, budget 140 ns.
-     - Settle bench: 99.5 ns at ss_0C_1v08.
+     - Settle bench: 85.1 ns at ss_0C_1v08 in the CI run.
    * - M4
      - 1% of M1 is narrower than the minimum width.
      - minor
@@ -130,24 +132,24 @@ is listed as not run.
    * - C2
      - The INT window was set at 100 nA and 8 pF, so 120 nA with a low capacitor leaves compliance.
      - serious
-     - The window is computed at 105 nA, code 15 and -10% capacitance (VR + 0.43 V); the IREF pin range
-       is narrowed to 95 to 105 nA in the datasheet.
+     - The window is computed at 105 nA, code 15 and -10% capacitance; the IREF pin range is narrowed to
+       95 to 105 nA in the datasheet. Since B1 the unit current's spread widens it to VR + 0.449 V.
      - Compliance bench (``benches/compliance.sp``, the project's own row compliance_headroom): 16 cells
-       at 105 nA and code 15, the knee of I(OUTP) at VR + 0.485 V at ss_0C_1v08, 55 mV above the window's
-       top (``signoff sim signoff/column_tally.toml compliance`` at each corner: 115 mV at tt, 171 mV at
-       ff, 53 mV at sf, 55 mV at fs).
+       at code 15, every corner at 1.08 and 1.32 V; least headroom 5.9 mV at ff_70C_1v32 with 1.08 V
+       in the CI run on commit 514a539.
    * - C3
      - VDD and VDDA may differ by 0.24 V while logic enters VDDA blocks unshifted.
      - serious
      - VDD and VDDA are specified as one supply, within 10 mV of each other.
-     - Datasheet; a split-supply run is not built (listed in signoff/pending).
+     - Datasheet, which gives one supply range.
    * - C4
      - The stability bench measured each buffer in one load state, while loads switch every frame.
      - serious
      - VRST is measured with RST closed and open, and VDMP, which now takes the dumps, at 1 and 17 units;
        RWLH with 0 and 16 wordlines on; the least margin of all states is printed.
-     - Stability bench at the five corners: VRST 72.5 to 73.1 degrees with RST closed and 90.1 to 90.5
-       open, VDMP 87.9 to 92.2, RWLH 52.6 to 59.0 with no wordline on (the least, at ff_70C_1v32).
+     - Stability bench at the five corners (``signoff sim``, after B1 and B4): VRST 72.3 to 72.9 degrees
+       with RST closed and 89.9 to 90.3 open, VDMP 87.7 to 92.0, RWLH 65.6 to 112.4 (the least with 16
+       wordlines on at ff_70C_1v32).
 
 Review of the first build
 -------------------------
@@ -175,7 +177,7 @@ table gives each finding, its fix and the test or run that covers it now.
        3 sigma of the 17-unit output's spread (5.7%).
      - Own rows rwlh_offset (every one of 30 samples within 6 mV) and rwlh_offset_sigma (2 mV) on
        ``benches/rwlh_offset.sp``: 2.68 mV at most and 1.01 mV one sigma at tt_27C_1v20. Compliance
-       bench with IREF at 105 nA times 1.057. The gain_error row over 10 samples (CI_GAIN).
+       bench with IREF at 105 nA times 1.057. The gain_error row over 10 samples (CI run on commit 514a539: at most 1.56%, seven samples at 0%).
    * - B2
      - The sweep's run of 1 cell at code 10 stopped at 17.15 us on "timestep too small" in every CI run,
        so INL had no CI figure.
@@ -183,7 +185,7 @@ table gives each finding, its fix and the test or run that covers it now.
      - The cause is a breakpoint that ngspice's pulse source drops at the corner that starts its period;
        a 0 V marker source sets it from inside its own period (design notes). The decks carry itl4=200,
        because a retry after a failed time point starts from the failed iterate.
-     - The deck that stopped runs through; every whole-column run of the CI run (CI_RUNS).
+     - The deck that stopped runs through; every whole-column run of the CI run on commit 514a539 completed (26 ngspice runs), after the first-edge stops of two mismatch samples were cured by gmin=1e-15 and a 1 aF node shunt (design notes).
    * - B3
      - CI took 209 core-minutes, over a 2-core machine's 120 minutes, and a frame cost 101 s of one
        core against 90.
@@ -191,7 +193,7 @@ table gives each finding, its fix and the test or run that covers it now.
      - An 80-cycle power-up wait in place of the primer frame, the 0-cell count read once in the trim,
        trim and sweep runs that end once DIS falls, the sweep in three runs, and the clock and pins
        behind 1 kOhm in place of kit inverters.
-     - CPU of a frame (59 s at tt) and of the whole CI run (CI_CPU), in the README.
+     - CPU of a frame (58 s on the conversion bench at tt, 80 s in a run of long counts) and of the whole CI run (99 core-minutes), in the README.
    * - B4
      - Node X of the RWLH loop had no wire load and lost 0.7 degree per fF, 43 degrees with 20 fF at
        ff_70C_1v32.
@@ -207,7 +209,7 @@ table gives each finding, its fix and the test or run that covers it now.
      - The ratio comes from a transient that starts at 0 V, writes every cell as the supplies ramp and
        averages the last microsecond of each state.
      - Ratio bench: the transient gives the operating point's ratios to five digits at tt; ratio_sigma
-       over 30 samples in CI (CI_RATIO).
+       over 30 samples in CI (0.0172 in the CI run).
    * - B6
      - The stability bench opens loops by rewriting a cell's netlist, which fails on an extracted core
        whose devices are renumbered.
@@ -231,7 +233,8 @@ table gives each finding, its fix and the test or run that covers it now.
      - The settle bench held 9 rows on the bitline, where the column holds 16.
      - minor
      - The other seven rows hang on RBL with their wordlines off.
-     - Settle bench at ss_0C_1v08: 85.1 ns.
+     - Settle bench at ss_0C_1v08: 85.1 ns; 197.3 ns at ff, 70 C and 1.08 V (own row
+       settle_hot_low_supply).
    * - B10
      - Every whole-column run printed "redefinition of .subckt vr_buffer, ignored", so a later view
        could be shadowed by a schematic.
@@ -244,7 +247,7 @@ table gives each finding, its fix and the test or run that covers it now.
      - minor
      - The budget takes the measured 0.23 count; the leakage is linear in the number of off cells, so
        the trim removes it (design notes).
-     - Conversion bench count_zero at ff_70C_1v32 (CI_ZERO).
+     - Conversion bench count_zero at ff_70C_1v32 (1 count in the CI run, at the limit).
    * - B12
      - split_supply was listed as a part, though the specification gives one supply range.
      - minor

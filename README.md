@@ -31,43 +31,46 @@ IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL-
 
 ## Results
 
-Figures on the schematic, each from `signoff sim signoff/column_tally.toml BENCH` at the corner or
-mismatch samples named, one bench at a time, while the column was built. The conversion figures come
-from the final netlists; the sweep and trim benches ran before the 1 TOhm node shunt of the design
-notes was added, and the stability, drift, settle and compliance benches do not use the whole-column
-decks. The whole sign-off is run by `.ci/run`. A row marked open is in `signoff/pending`, with its
-reason.
+Every figure is on the schematic (no block is drawn yet) and comes from the CI run of `.ci/run` on a
+clean clone of commit 514a539 with an empty HOME, whose `signoff run signoff/column_tally.toml` ended
+SIGNOFF OPEN: 13 of 21 items passed, and every other item is on `signoff/pending`. Whole-column
+figures are from the transistors with tally_ctrl in Icarus.
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
-| function_typical | 0 MAC errors | 0 errors in 4 VALID frames | tt_27C_1v20 | conversion | met |
+| function_typical | 0 MAC errors | 0 in 4 VALID frames | tt_27C_1v20 | conversion | met |
 | function | 0 MAC errors | 0 at each corner (COUNT 63 to 64 for 16 cells, 32 to 33 for 8) | all five corners | conversion | met |
 | count_zero | at most 1 count | 1 count | ff_70C_1v32 | conversion | met |
-| power | at most 16 uW | 12.0 uW | tt_27C_1v20 | conversion | met |
-| energy (stretch) | at most 80 pJ | 153.7 pJ | tt_27C_1v20 | conversion | stretch, not met |
-| inl | at most 0.5 cells | 0.25 cells (trim code 10) | tt_27C_1v20 | sweep | met at tt in `signoff sim`; in the CI run one of the sweep's runs stopped on a timestep error (design notes); open at the other corners (model) |
-| inl_stretch (stretch) | at most 0.25 cells | 0.25 cells | tt_27C_1v20 | sweep | met at tt |
-| gain_error | at most 3% | 0 to 1.56% in nine samples, 15.6% in sample 7 | tt_27C_1v20, 10 samples | trim | open |
-| ratio_sigma | at most 0.02 | 0.0126 | tt_27C_1v20, 30 samples | ratio | met |
-| drift | at most 2% | 0.36 (tt), 0.43 (ss), 1.09 (ff), 0.47 (sf), 0.38 (fs) % | all five corners | drift | met |
-| settle | at most 200 ns | 99.5 ns | ss_0C_1v08 | settle | met |
-| stability | at least 45 deg | 55.4 (tt), 59.0 (ss), 52.6 (ff), 57.1 (sf), 56.2 (fs) deg; least is the RWLH buffer with no wordline on | all five corners | stability | met |
-| compliance_headroom (own row) | at least 0 mV | 115.6 (tt), 55.4 (ss), 171.2 (ff), 53.4 (sf), 54.9 (fs) mV | all five corners | compliance | met |
+| power | at most 16 uW | 12.2 uW | tt_27C_1v20 | conversion | met |
+| energy (stretch) | at most 80 pJ | 156.1 pJ | tt_27C_1v20 | conversion | stretch, not met |
+| inl | at most 0.5 cells | 0.25 cells (trim code 10, worst at 3 cells), transistors | tt_27C_1v20 | sweep | met at tt; open at the other four corners, which wait for the model |
+| inl_stretch (stretch) | at most 0.25 cells | 0.25 cells, transistors | tt_27C_1v20 | sweep | met at tt |
+| gain_error | at most 3% | 0% in seven samples, 1.56% in three | tt_27C_1v20, 10 samples | trim | met |
+| ratio_sigma | at most 0.02 | 0.0172 | tt_27C_1v20, 30 samples | ratio | met |
+| drift | at most 2% | 0.36 (tt), 0.43 (ss), 0.88 (ff), 0.38 (sf), 0.37 (fs) % | all five corners | drift | met |
+| settle | at most 200 ns | 85.1 ns | ss_0C_1v08 | settle | met |
+| stability | at least 45 deg | 69.0 (tt), 68.2 (ss), 65.6 (ff), 66.4 (sf), 66.5 (fs) deg; least is the RWLH buffer with 16 wordlines on at ff | all five corners | stability | met |
+| compliance_headroom (own row) | at least 0 mV | 5.9 mV at ff_70C_1v32 with 1.08 V, the least of every corner at 1.08 and 1.32 V | all five corners | compliance | met |
+| rwlh_offset (own row) | at most 6 mV in every sample | 2.68 mV | tt_27C_1v20, 30 samples | rwlh_offset | met |
+| rwlh_offset_sigma (own row) | at most 2 mV | 1.01 mV | tt_27C_1v20, 30 samples | rwlh_offset | met |
+| settle_hot_low_supply (own row) | at most 200 ns | 197.3 ns | ff_70C_1v32 at 1.08 V | settle | met |
 | model_agreement | at most 1 count | none: no model | tt_27C_1v20 | sweep | open |
-| logic_bench | 0 failures | none: no model bench (the RTL bench passes its 69 checks in `make test`) | | | open |
+| logic_bench | 0 failures | none: no model bench (the RTL bench passes its 75 checks in `make test`) | | | open |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | none: no flow | | | open |
 | latchup_rule, wide_metal_rule | | none: no layout | | | open |
 
-CPU time: one 12.8 us conversion of the whole column took 101 s of one core at tt_27C_1v20 (the
-conversion bench's five frames took 506 s of user time, with the other four corners running beside it
-on 8 cores), over the budget of 90 s; an earlier run of the same bench with two runs beside it took
-79 s a frame. The sweep bench at tt took 4271 s of user time (two trim readings and 17 conversions of
-two frames, 28.5 minutes of wall time), and the trim bench over 10 samples 5948 s (21.7 minutes). The
-longest single ngspice run, the conversion bench's five frames, took about 8.5 minutes. The whole CI
-run (`.ci/run` on a clean clone with an empty HOME, on the commit before the one that added these
-CI figures) took 12,920 s of user time, 215 core-minutes against the budget of 240, and 30.5 minutes
-of wall time on 8 cores; its sign-off ended SIGNOFF OPEN, with the same figures as the table and the
-planted fault caught by the stability row (0.44 degrees at ss_0C_1v08).
+The planted fault nmos_damping_left_out is caught by the stability row (0.27 degrees at
+ss_0C_1v08). Each block's shortest bench at the crossings of the ranges is in `doc/crossings.rst`.
+
+CPU time. The CI run took 5,919 s of user and 33 s of system time, 99 core-minutes against the budget
+of 120, and 14.3 minutes of wall time on 8 cores. Of that, the trim bench over 10 samples took
+2,510 s of ngspice CPU (two readings a sample, 125 to 145 s for the first run and 105 to 125 s for
+the second) and the sweep bench 1,369 s. A frame costs what its counting cycles cost: the conversion
+bench's power-up wait and four frames took 268 s of one core at tt_27C_1v20 (58 s a frame, `signoff
+sim` with one core), and the sweep's run of 16 to 11 cells, 6.3 frames of long counts, took 502 s
+(80 s a frame). The 60 s budget is therefore met on the conversion bench's mix of frames and missed by
+frames that count 40 or more. The longest serial chain, the sweep's trim followed by its run of 16 to
+11 cells, took 14 minutes of wall time.
 
 ## Tools
 
