@@ -10,6 +10,8 @@ POWER_UP_CYCLES = 80
 RESET_RELEASE_EDGE = 2
 FIRST_FRAME_EDGE = RESET_RELEASE_EDGE + POWER_UP_CYCLES
 ROWS = 16
+PINS = ["rst_n", "start", "wen", "wdata", *(f"waddr{bit}" for bit in range(4)), *(f"trim{bit}" for bit in range(4)),
+        *(f"act{row}" for row in range(ROWS))]
 # Runs stop an eighth of a period before a rising edge, and each frame's power window lies a quarter
 # period before its edges, so the last frame's window ends inside the record.
 STOP_BEFORE_EDGE_NS = PERIOD_NS / 8
@@ -126,9 +128,7 @@ def _write_burst(waves, first_edge, pattern):
 
 def sources(plan):
     """The PWL sources, on nodes s_PIN, that drive the macro's digital pins through pin_drivers()."""
-    names = ["rst_n", "start", "wen", "wdata", *(f"waddr{bit}" for bit in range(4)),
-             *(f"trim{bit}" for bit in range(4)), *(f"act{row}" for row in range(ROWS))]
-    waves = {name: _Wave() for name in names}
+    waves = {name: _Wave() for name in PINS}
     for bit in range(4):
         waves[f"trim{bit}"] = _Wave(plan.frames[0].trim >> bit & 1)
     waves["rst_n"].set(RESET_RELEASE_EDGE, 1)
@@ -157,6 +157,4 @@ def pin_drivers():
 
     A resistor rather than a kit inverter: the pins feed the logic's bridge, which draws no current, and
     an inverter a pin made a tenth of the devices evaluated at every Newton iteration."""
-    names = ["rst_n", "start", "wen", "wdata", *(f"waddr{bit}" for bit in range(4)),
-             *(f"trim{bit}" for bit in range(4)), *(f"act{row}" for row in range(ROWS))]
-    return [f"rpin_{name} s_{name} {name} 1k" for name in names]
+    return [f"rpin_{name} s_{name} {name} 1k" for name in PINS]
