@@ -18,6 +18,13 @@ def rising_edge(time, signal):
     level = 0.5 * (low + high)
     if signal[0] >= level or signal[-1] <= level:
         raise ValueError("the signal does not start low and end high, so it has no rising edge")
-    after = np.nonzero(signal > level)[0][0]
-    share = (level - signal[after - 1]) / (signal[after] - signal[after - 1])
-    return time[after - 1] + share * (time[after] - time[after - 1])
+    return crossings(time, signal, level, rising=True)[0]
+
+
+def crossings(time, signal, level, rising):
+    """Times at which the signal passes through a level upward (rising) or downward, interpolated."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    above = signal > level
+    where = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    share = (level - signal[where]) / (signal[where + 1] - signal[where])
+    return time[where] + share * (time[where + 1] - time[where])

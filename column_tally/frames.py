@@ -4,7 +4,7 @@ import dataclasses
 
 import numpy as np
 
-from . import measure, stimulus
+from . import edges, measure, stimulus
 
 BITS = 7
 COUNT_FIRST = 32
@@ -45,13 +45,6 @@ def results(table, plan, vdd, indices=None):
     return found
 
 
-def _crossings(time, signal, level, rising):
-    above = signal > level
-    where = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    share = (level - signal[where]) / (signal[where + 1] - signal[where])
-    return time[where] + share * (time[where + 1] - time[where])
-
-
 def dis_results(table, plan, vdd):
     """Each frame's count from its DIS pulse, which the counter counts less one cycle.
 
@@ -60,8 +53,8 @@ def dis_results(table, plan, vdd):
     inside before cycle 127, is an error."""
     time, dis = measure.need(table, "time", "dis")
     time, dis = np.asarray(time, float), np.asarray(dis, float)
-    rises = _crossings(time, dis, vdd / 2, True)
-    falls = _crossings(time, dis, vdd / 2, False)
+    rises = edges.crossings(time, dis, vdd / 2, rising=True)
+    falls = edges.crossings(time, dis, vdd / 2, rising=False)
     period = stimulus.PERIOD_NS * 1e-9
     found = []
     for index in range(len(plan.frames)):

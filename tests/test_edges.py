@@ -43,3 +43,10 @@ def test_flat_signal_fails():
 def test_garbled_record_fails(time, signal):
     with pytest.raises(ValueError):
         edges.rising_edge(time, signal)
+
+
+def test_crossings_in_both_directions():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    pulse = [0.0, 1.0, 1.0, 0.0, 0.0]
+    assert edges.crossings(time, pulse, 0.25, rising=True) == pytest.approx([0.25])
+    assert edges.crossings(time, pulse, 0.25, rising=False) == pytest.approx([2.75])

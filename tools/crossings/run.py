@@ -1,6 +1,7 @@
 """Crossings of the ranges: each block's shortest bench once at the corners that the lock leaves out."""
 
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -94,7 +95,6 @@ def table(rows):
 
 def main():
     jobs = [(entry, corner) for entry in BENCHES for corner in CROSSINGS]
-    started = time.process_time()
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = list(pool.map(lambda job: run(job[1][0][1], job[1][1], job[1][0][2], job[0]), enumerate(jobs)))
     rows = [row(*entry, corner, result) for (entry, corner), result in zip(jobs, results)]
@@ -110,7 +110,8 @@ def main():
     TABLE.write_text("\n".join(text))
     missed = [line for line in rows if line[-1] != "held"]
     print(f"wrote {TABLE.relative_to(ROOT)}: {len(rows) - len(missed)} held, {len(missed)} missed or failed")
-    print(f"CPU of this script: {time.process_time() - started:.1f} s (the ngspice runs are counted by signoff)")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU of the signoff sim runs: {children.ru_utime + children.ru_stime:.0f} s")
     return 1 if missed else 0
 
 
