@@ -32,7 +32,8 @@ IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL-
 ## Results
 
 Every figure is on the schematic (no block is drawn yet) and comes from the CI run of `.ci/run` on a
-clean clone of commit 514a539 with an empty HOME, whose `signoff run signoff/column_tally.toml` ended
+clean clone of commit 514a539 with an empty HOME; a second run on commit 8c4c00e gave the same figures
+in every printed digit. Its `signoff run signoff/column_tally.toml` ended
 SIGNOFF OPEN: 13 of 21 items passed, and every other item is on `signoff/pending`. Whole-column
 figures are from the transistors with tally_ctrl in Icarus.
 
@@ -62,8 +63,9 @@ figures are from the transistors with tally_ctrl in Icarus.
 The planted fault nmos_damping_left_out is caught by the stability row (0.27 degrees at
 ss_0C_1v08). Each block's shortest bench at the crossings of the ranges is in `doc/crossings.rst`.
 
-CPU time. The CI run took 5,919 s of user and 33 s of system time, 99 core-minutes against the budget
-of 120, and 14.3 minutes of wall time on 8 cores. Of that, the trim bench over 10 samples took
+CPU time. The CI run on 514a539 took 5,919 s of user and 33 s of system time, 99 core-minutes against
+the budget of 120, and 14.3 minutes of wall time on 8 cores; the run on 8c4c00e took 6,236 s, 104
+core-minutes, and 15.0 minutes. Of that, the trim bench over 10 samples took
 2,510 s of ngspice CPU (two readings a sample, 125 to 145 s for the first run and 105 to 125 s for
 the second) and the sweep bench 1,369 s. A frame costs what its counting cycles cost: the conversion
 bench's power-up wait and four frames took 268 s of one core at tt_27C_1v20 (58 s a frame, `signoff
