@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/column_tally.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all rtl generated test conversion sizing crossings signoff clean
+.PHONY: all rtl layout layout-png generated test conversion sizing crossings signoff clean
 
-all: rtl
+all: rtl layout
 
 # logic image that d_cosim loads
 rtl: build/rtl/tally_ctrl.vvp
@@ -14,6 +14,17 @@ rtl: build/rtl/tally_ctrl.vvp
 build/rtl/tally_ctrl.vvp: rtl/tally_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the drawn core, from its script; the cap_cmim PCells come from KLayout
+layout: build/gds/mirror_core.gds
+
+build/gds/mirror_core.gds: layout/mirror_core.py
+	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
+	$(PYTHON) layout/mirror_core.py
+
+# the picture of the core in the datasheet
+layout-png: layout
+	$(PYTHON) tools/layout/draw_png.py build/gds/mirror_core.gds doc/mirror_core_layout.png
 
 # typed-out netlists and stimulus
 generated:
@@ -34,7 +45,8 @@ sizing:
 crossings: rtl
 	$(PYTHON) tools/crossings/run.py
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/mirror_core.toml
 	signoff run $(CONFIG)
 
 clean:

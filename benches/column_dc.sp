@@ -2,7 +2,8 @@
 *
 * The including deck sets .param vdd, vdd_dig and iref, drives the supplies vdda and vdd, the
 * trim inputs s_trim3 to s_trim0 and the row enable s_en, holds OUTP and OUTN, and brings the
-* cells: rwl_bias, mirror_bias, vr_buffer, vr_ref, ref_bank, rwl_driver, cim_cell, mirror_core
+* cells: rwl_bias, mirror_bias, vr_buffer, vr_ref, ref_bank, rwl_driver, cim_cell, trim_switch,
+* mirror_core
 * and the kit's sg13g2_buf_1 and sg13g2_buf_16.
 
 * bench current source: IREF, 10 GOhm output resistance, 2 pF of pin and cable
@@ -16,7 +17,8 @@ xbias iref rwlref rwlh vdda 0 rwl_bias
 xmirror_bias rwlref vbp vbn vdda 0 mirror_bias
 xvr vr vrst vdmp vdda 0 vr_ref
 xref rwlh rblr rbl vdda 0 ref_bank
-xcore rbl rblr outp outn vbp vbn trim3 trim2 trim1 trim0 vdda 0 mirror_core
+xtrim trim3 trim2 trim1 trim0 vbp tg3 tg2 tg1 tg0 vdda 0 trim_switch
+xcore rbl rblr outp outn vbp vbn tg3 tg2 tg1 tg0 vdda 0 mirror_core
 
 * trim code through kit buffers
 xpin_trim3 trim3 s_trim3 vdd 0 sg13g2_buf_1

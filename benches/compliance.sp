@@ -18,6 +18,7 @@
 .include ../cells/ref_bank.spice
 .include ../cells/rwl_driver.spice
 .include ../cells/cim_cell.spice
+.include ../cells/trim_switch.spice
 .include ../cells/mirror_core.spice
 .param vdd=1.2 vdd_dig=1.2
 * Every cell copies IREF through the replica, so the unit current's spread is applied

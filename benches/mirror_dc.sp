@@ -1,6 +1,7 @@
 * mirror_dc
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../cells/trim_switch.spice
 .include ../cells/mirror_core.spice
 .include ../cells/mirror_bias.spice
 .param vdd=1.2
@@ -23,7 +24,8 @@ xreplica rwlref rwlref vdda 0 read_port
 
 * device under test
 xbias rwlref vbp vbn vdda 0 mirror_bias
-xcore rbl rblr outp outn vbp vbn trim3 trim2 trim1 trim0 vdda 0 mirror_core
+xtrim trim3 trim2 trim1 trim0 vbp tg3 tg2 tg1 tg0 vdda 0 trim_switch
+xcore rbl rblr outp outn vbp vbn tg3 tg2 tg1 tg0 vdda 0 mirror_core
 
 * trim code 8; a step turns on when its source is set to 0
 vtrim3 trim3 0 {vdd}

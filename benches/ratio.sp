@@ -10,6 +10,7 @@
 .include ../cells/ref_bank.spice
 .include ../cells/rwl_driver.spice
 .include ../cells/cim_cell.spice
+.include ../cells/trim_switch.spice
 .include ../cells/mirror_core.spice
 .param vdd=1.2 vdd_dig=1.2
 .param code=8

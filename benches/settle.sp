@@ -10,6 +10,7 @@
 .include ../cells/ref_bank.spice
 .include ../cells/rwl_driver.spice
 .include ../cells/cim_cell.spice
+.include ../cells/trim_switch.spice
 .include ../cells/mirror_core.spice
 .include ../cells/integrator.spice
 .param vdd=1.2 vdd_dig=1.2
@@ -31,7 +32,8 @@ xbias iref rwlref rwlh vdda 0 rwl_bias
 xmirror_bias rwlref vbp vbn vdda 0 mirror_bias
 xvr vr vrst vdmp vdda 0 vr_ref
 xref rwlh rblr rbl vdda 0 ref_bank
-xcore rbl rblr outp_core outn vbp vbn trim3 trim2 trim1 trim0 vdda 0 mirror_core
+xtrim trim3 trim2 trim1 trim0 vbp tg3 tg2 tg1 tg0 vdda 0 trim_switch
+xcore rbl rblr outp_core outn vbp vbn tg3 tg2 tg1 tg0 vdda 0 mirror_core
 xint outp outn chg dis rst vrst vdmp int vdda 0 integrator
 
 * column output current, measured on its way to the VRST dump

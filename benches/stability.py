@@ -1,9 +1,10 @@
-"""Loop gains of the three mirrors and of the buffers, and their phase margins."""
+"""Phase margins of the three mirror loops from their closed-loop port responses, and of the buffer loops."""
 
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,13 +24,11 @@ SUPPLIES = {"VDDA", "VSS"}
 TERMINALS = ("drain", "gate", "source", "bulk")
 MOS_MODEL = re.compile(r"(?i)^sg13_(lv|hv)_[np]mos$")
 
-# loop name, Mf that is opened, units on RBL, units on RBLR
-MIRROR_LOOPS = [("col_1", "col", 1, 4), ("col_17", "col", 17, 4), ("ref_1", "ref", 1, 1), ("ref_4", "ref", 1, 4),
-                ("n_1", "n", 1, 1), ("n_4", "n", 1, 4)]
-CORE_PORTS = ["RBL", "RBLR", "OUTP", "OUTN", "VBP", "VBN", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "VDDA", "VSS"]
-FEEDBACK = {"col": ("xmf_col", "sg13_lv_pmos", {"source": "VDDA", "bulk": "VDDA"}),
-            "ref": ("xmf_ref", "sg13_lv_pmos", {"source": "VDDA", "bulk": "VDDA"}),
-            "n": ("xmf_n", "sg13_lv_nmos", {"source": "VSS", "bulk": "VSS"})}
+# case name, units on RBL, units on RBLR, port that takes the test current, responses written
+MIRROR_CASES = [("col_1", 1, 4, "RBL", ("outp",)), ("col_17", 17, 4, "RBL", ("outp",)),
+                ("rblr_1", 1, 1, "RBLR", ("rblr", "outn")), ("rblr_4", 1, 4, "RBLR", ("rblr", "outn"))]
+CORE_PORTS = ["RBL", "RBLR", "OUTP", "OUTN", "VBP", "VBN", "TG3", "TG2", "TG1", "TG0", "VDDA", "VSS"]
+SWEEP = "ac dec 100 10k 1g"
 
 # loop name, wordlines on
 RWLH_LOOPS = [("rwlh_0", 0), ("rwlh_16", 16)]
@@ -168,7 +167,7 @@ def loop_break(name, info, nets):
     return lines, node
 
 
-# the mirror loop deck
+# the mirror response deck
 
 def read_port_rows(tag, bitline, count, rwlh):
     """Read ports of cim_cell on a bitline, each behind its own rwl_driver and holding 1."""
@@ -180,42 +179,48 @@ def read_port_rows(tag, bitline, count, rwlh):
     return rows
 
 
-def mirror_deck(ports, opened, core_file):
-    """The loops of the three mirrors, each opened at its Mf gate in a core of its own with real read ports."""
-    lines = ["* mirror loops", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {core_file}", ".option method=gear", "",
+def mirror_deck(netlist_text):
+    """Closed-loop responses of the three mirrors to a test current at RBL or RBLR, through the ports alone."""
+    lines = joined_lines(netlist_text)
+    definition(lines, "mirror_core", CORE_PORTS)
+    lines = ["* mirror responses", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}", ".option method=gear", "",
              "* supplies",
              "vdda vdda 0 {vdd}", "vdd vdd 0 {vdd_dig}", "vbench bench 0 {vdd}",
              "", "* rows on, latches held at 1 by the write port",
-             "ven en 0 {vdd_dig}", "vwwl wwl 0 {vdd_dig}", "vwbl wbl 0 {vdd_dig}", "vwblb wblb 0 0",
-             "", "* code 8, outputs at VR + 0.19 V",
-             "vtrim_on trim_on 0 {vdd_dig}", "vtrim_off trim_off 0 0",
-             "voutp outp 0 {0.32*vdd+0.19}", "voutn outn 0 {0.32*vdd+0.19}"]
-    loops = []
-    for name, mirror, units_rbl, units_rblr in MIRROR_LOOPS:
-        fixed = {"RBL": f"rbl_{name}", "RBLR": f"rblr_{name}", "OUTP": "outp", "OUTN": "outn", "VBP": f"vbp_{name}",
-                 "VBN": f"vbn_{name}", "TRIM3": "trim_on", "TRIM2": "trim_off", "TRIM1": "trim_off",
-                 "TRIM0": "trim_off", "VDDA": "vdda", "VSS": "0"}
-        nets = cell_nets(ports, opened, fixed, name, mirror)
-        opening, node = loop_break(name, opened[mirror], nets)
-        device = opened[mirror]["words"][0]
+             "ven en 0 {vdd_dig}", "vwwl wwl 0 {vdd_dig}", "vwbl wbl 0 {vdd_dig}", "vwblb wblb 0 0"]
+    written = []
+    for name, units_rbl, units_rblr, port, responses in MIRROR_CASES:
+        nets = {"RBL": f"rbl_{name}", "RBLR": f"rblr_{name}", "OUTP": f"outp_{name}", "OUTN": f"outn_{name}",
+                "VBP": f"vbp_{name}", "VBN": f"vbn_{name}", "TG3": f"vbp_{name}", "TG2": "vdda", "TG1": "vdda",
+                "TG0": "vdda", "VDDA": "vdda", "VSS": "0"}
         rwlh = f"rwlh_{name}"
-        lines += ["", f"* loop {name}: {units_rbl} units on RBL, {units_rblr} on RBLR, {device} opened",
-                  "* Give every loop its own bias chain, because the AC run drives every test source at once and a",
+        lines += ["", f"* case {name}: {units_rbl} units on RBL, {units_rblr} on RBLR, test current into {port}",
+                  "* Give every case its own bias chain, because the AC run drives every test source at once and a",
                   "* shared VBP, VBN or RWLH would couple the loops.",
                   f"iref_{name} bench iref_{name} 100n", f"rref_{name} iref_{name} 0 10g",
                   f"cref_{name} iref_{name} 0 2p", f"xbias_{name} iref_{name} rwlref_{name} {rwlh} vdda 0 rwl_bias",
-                  f"xmirror_bias_{name} rwlref_{name} {fixed['VBP']} {fixed['VBN']} vdda 0 mirror_bias",
-                  f"xcore_{name} {' '.join(nets[port.upper()] for port in ports)} mirror_core_open", *opening]
+                  f"xmirror_bias_{name} rwlref_{name} {nets['VBP']} {nets['VBN']} vdda 0 mirror_bias",
+                  "* code 8, TG3 on VBP and the other trim gates off at VDDA, outputs held at VR + 0.19 V",
+                  f"xcore_{name} {' '.join(nets[port_name] for port_name in CORE_PORTS)} mirror_core",
+                  f"voutp_{name} {nets['OUTP']} 0 {{0.32*vdd+0.19}}", f"voutn_{name} {nets['OUTN']} 0 {{0.32*vdd+0.19}}",
+                  f"itest_{name} 0 {nets[port]} dc 0 ac 1"]
         if units_rblr == 4:
             lines.append(f"xref_{name} {rwlh} {nets['RBLR']} {nets['RBL']} vdda 0 ref_bank")
             lines += read_port_rows(f"{name}_col", nets["RBL"], units_rbl - 1, rwlh)
         else:
             lines += read_port_rows(f"{name}_col", nets["RBL"], units_rbl, rwlh)
             lines += read_port_rows(f"{name}_ref", nets["RBLR"], units_rblr, rwlh)
-        loops.append((name, node))
-    return "\n".join(lines + closing(loops))
+        written += [(f"{response}_{name}", f"i(v{response}_{name})" if response.startswith("out")
+                     else f"v({nets[response.upper()]})") for response in responses]
+    lines += ["", ".control", "set num_threads=1", SWEEP]
+    lines += [f"let {vector} = {expression}" for vector, expression in written]
+    lines += ["set wr_singlescale", "set wr_vecnames",
+              "wrdata responses.txt " + " ".join(vector for vector, _ in written), ".endc", ".end", ""]
+    return "\n".join(lines)
 
+
+# the RWLH buffer loop deck
 
 def closing(loops):
     """The AC run and the loops file of a deck whose loops were opened by loop_break."""
@@ -225,8 +230,6 @@ def closing(loops):
               "wrdata loops.txt " + " ".join(f"loop_{name}" for name, _ in loops), ".endc", ".end", ""]
     return lines
 
-
-# the RWLH buffer loop deck
 
 def rwlh_deck(ports, opened, bias_file):
     """The RWLH buffer opened at its input in a rwl_bias of its own, loaded by the reference bank and every row."""
@@ -306,24 +309,34 @@ def check_smooth(deck, table):
             raise BenchError(f"{deck}: the phase of {name} jumps by {steps.max():.0f} degrees near {where:.3g} Hz")
 
 
-def simulate(folder, name, text):
-    """Run one deck in a folder of its own and return the path of its loops file."""
+def clock(moment):
+    return time.strftime("%H:%M:%S", time.localtime(moment))
+
+
+def simulate(folder, name, text, table):
+    """Run one deck in a folder of its own and return the path of the table that it writes."""
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
-    (place / "loops.txt").unlink(missing_ok=True)
+    (place / table).unlink(missing_ok=True)
     (place / f"{name}.sp").write_text(text)
-    print(f"running {name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (place / f"{name}.log").write_text(log)
+    started = time.time()
+    print(f"ngspice {name}: start {clock(started)}", flush=True)
+    with open(place / f"{name}.log", "w") as stream:
+        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 gives the CPU time of this child alone, while the other deck runs beside it
+        _, status, usage = os.wait4(child.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"ngspice {name}: end {clock(time.time())}, {time.time() - started:.1f} s, {cpu:.1f} s of CPU", flush=True)
+    log = (place / f"{name}.log").read_text()
     errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {'; '.join(errors[:2])}")
-    if not (place / "loops.txt").exists():
-        raise BenchError(f"{name} wrote no loops.txt")
-    target = folder / f"loops_{name}.txt"
-    (place / "loops.txt").replace(target)
-    return target
+    if code or errors:
+        raise BenchError(f"ngspice failed on {name} (exit {code}): {'; '.join(errors[:2])}")
+    if not (place / table).exists():
+        raise BenchError(f"{name} wrote no {table}")
+    target = folder / f"{Path(table).stem}_{name}.txt"
+    (place / table).replace(target)
+    return target, cpu
 
 
 def main():
@@ -333,36 +346,41 @@ def main():
     vdd = environment("SIGNOFF_VDD")
     vdd_dig = environment("SIGNOFF_VDD_DIG", vdd)
 
-    # open the three Mf gates and the RWLH buffer's input as supplied
+    # open the RWLH buffer's input as supplied, and keep mirror_core closed
     text = netlist.read_text()
-    core, core_ports, feedback = open_gates(text, "mirror_core", CORE_PORTS, FEEDBACK)
     bias, bias_ports, sense = open_gates(text, "rwl_bias", BIAS_PORTS, SENSE)
-    core_file, bias_file = folder / "mirror_core_open.spice", folder / "rwl_bias_open.spice"
-    core_file.write_text(core)
+    bias_file = folder / "rwl_bias_open.spice"
     bias_file.write_text(bias)
-    for cell, opened in (("mirror_core", feedback), ("rwl_bias", sense)):
-        print(f"opened in {cell}: " + ", ".join(f"{info['words'][0]} (gate {info['nets']['gate']})"
-                                                 for info in opened.values()))
+    print("opened in rwl_bias: " + ", ".join(f"{info['words'][0]} (gate {info['nets']['gate']})"
+                                              for info in sense.values()))
 
-    decks = [("mirror_loops", mirror_deck(core_ports, feedback, core_file)),
-             ("rwlh_loops", rwlh_deck(bias_ports, sense, bias_file))]
-    decks += [(path.stem, loop_deck(path, vdd, vdd_dig)) for path in LOOP_DECKS]
+    # run the decks two at a time
+    decks = [("mirror_responses", mirror_deck(text), "responses.txt"),
+             ("rwlh_loops", rwlh_deck(bias_ports, sense, bias_file), "loops.txt")]
+    decks += [(path.stem, loop_deck(path, vdd, vdd_dig), "loops.txt") for path in LOOP_DECKS]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        files = list(pool.map(lambda deck: simulate(folder, *deck), decks))
+        runs = list(pool.map(lambda deck: simulate(folder, *deck), decks))
+    print(f"ngspice in all: {sum(cpu for _, cpu in runs):.1f} s of CPU")
 
-    # margins of every loop that the decks wrote
+    # mirror margins from their closed-loop pairs
     found = {}
-    for (name, _), path in zip(decks, files):
+    for loop, result in stability_post.mirror_margins(measure.read_table(runs[0][0])).items():
+        print(stability_post.describe(loop, result))
+        found[loop] = result["margin"]
+
+    # buffer margins from their loop gains
+    for (name, _, _), (path, _) in zip(decks[1:], runs[1:]):
         table = measure.read_table(path)
         check_smooth(name, table)
-        for loop, figures in stability_post.margins(table).items():
+        for loop, (margin, crossing) in stability_post.margins(table).items():
             if loop in found:
                 raise BenchError(f"two decks write the loop {loop}")
-            found[loop] = figures
-            print(f"{name}: loop {loop} {figures[0]:.1f} degrees at {figures[1] / 1e6:.3g} MHz")
-    for loop, (margin, _) in found.items():
+            found[loop] = margin
+            print(f"{name}: loop {loop} {margin:.1f} degrees at {crossing / 1e6:.3g} MHz")
+
+    for loop, margin in found.items():
         print(f"pm_{loop} = {margin:.4g}")
-    loop, (margin, _) = stability_post.least(found)
+    loop, margin = stability_post.least(found)
     print(f"least margin: loop {loop}")
     print(f"phase_margin_deg = {margin:.4g}")
 

@@ -1,5 +1,5 @@
 * mirror_core
-.subckt mirror_core RBL RBLR OUTP OUTN VBP VBN TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSS
+.subckt mirror_core RBL RBLR OUTP OUTN VBP VBN TG3 TG2 TG1 TG0 VDDA VSS
 
 * column mirror, one unit finger is w=0.34u l=3.4u
 xmf_col d_col RBL VDDA VDDA sg13_lv_pmos w=2u l=1u $ V_SG at 2 units keeps M1 out of triode at ff_70C, Mf in triode above 12 units at ss_0C
@@ -7,66 +7,66 @@ xm1_col RBL VBP d_col VDDA sg13_lv_pmos w=8.5u l=3.4u ng=25 $ 25 units, gm/ID 14
 xm2_col OUTP VBP d_col VDDA sg13_lv_pmos w=7.82u l=3.4u ng=23 $ 23 units, ratio 0.92 with every trim step off
 
 * trim array, 8 4 2 1 percent of M1
-xt3 OUTP tg3 d_col VDDA sg13_lv_pmos w=0.68u l=3.4u ng=2 $ 2 units, 8%
-xt2 OUTP tg2 d_col VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ 1 unit, 4%
-xt1a OUTP tg1 t1 VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ unit width at twice the length, 2%
-xt1b t1 tg1 d_col VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ second finger of the 2% series pair
-xt0a OUTP tg0 t0a VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ unit width at four times the length, 1%
-xt0b t0a tg0 t0b VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ series finger of the 1% step
-xt0c t0b tg0 t0c VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ series finger of the 1% step
-xt0d t0c tg0 d_col VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ series finger of the 1% step
+xt3 OUTP TG3 d_col VDDA sg13_lv_pmos w=0.68u l=3.4u ng=2 $ 2 units, 8%
+xt2 OUTP TG2 d_col VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ 1 unit, 4%
+xt1a OUTP TG1 t1 VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ unit width at twice the length, 2%
+xt1b t1 TG1 d_col VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ second finger of the 2% series pair
+xt0a OUTP TG0 t0a VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ unit width at four times the length, 1%
+xt0b t0a TG0 t0b VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ series finger of the 1% step
+xt0c t0b TG0 t0c VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ series finger of the 1% step
+xt0d t0c TG0 d_col VDDA sg13_lv_pmos w=0.34u l=3.4u ng=1 $ series finger of the 1% step
 
-* trim gate switches, gate to VBP when on and to VDDA when off
-xinv3n trim3_b TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ local complement, logic only
-xinv3p trim3_b TRIM3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ local complement, logic only
-xpass3n VBP TRIM3 tg3 VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel to cut leakage from tg3 into VBP when off
-xpass3p VBP trim3_b tg3 VDDA sg13_lv_pmos w=0.3u l=0.5u $ passes VBP where the NMOS is weak
-xoff3 tg3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u $ holds the gate at VDDA when the step is off
-xinv2n trim2_b TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ local complement, logic only
-xinv2p trim2_b TRIM2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ local complement, logic only
-xpass2n VBP TRIM2 tg2 VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel to cut leakage into VBP
-xpass2p VBP trim2_b tg2 VDDA sg13_lv_pmos w=0.3u l=0.5u $ passes VBP where the NMOS is weak
-xoff2 tg2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u $ holds the gate at VDDA when the step is off
-xinv1n trim1_b TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ local complement, logic only
-xinv1p trim1_b TRIM1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ local complement, logic only
-xpass1n VBP TRIM1 tg1 VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel to cut leakage into VBP
-xpass1p VBP trim1_b tg1 VDDA sg13_lv_pmos w=0.3u l=0.5u $ passes VBP where the NMOS is weak
-xoff1 tg1 TRIM1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u $ holds the gate at VDDA when the step is off
-xinv0n trim0_b TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ local complement, logic only
-xinv0p trim0_b TRIM0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ local complement, logic only
-xpass0n VBP TRIM0 tg0 VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel to cut leakage into VBP
-xpass0p VBP trim0_b tg0 VDDA sg13_lv_pmos w=0.3u l=0.5u $ passes VBP where the NMOS is weak
-xoff0 tg0 TRIM0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u $ holds the gate at VDDA when the step is off
-
-* reference mirror, 25 units of two fingers wide by two fingers long
+* reference mirror, each device four stacks of two 3.4u gates in series
 xmf_ref d_ref RBLR VDDA VDDA sg13_lv_pmos w=0.9u l=1u $ 8/18 of the column Mf, so RBLR meets RBL near 8 cells
-xm1_ref_a RBLR VBP m1_ref VDDA sg13_lv_pmos w=17u l=3.4u ng=50 $ drain half of M1, same density as the column at 4 units
-xm1_ref_b m1_ref VBP d_ref VDDA sg13_lv_pmos w=17u l=3.4u ng=50 $ source half, 4x the column area, because gm/ID is 21 at 4 units
-xm2_ref_a nin VBP m2_ref VDDA sg13_lv_pmos w=17u l=3.4u ng=50 $ drain half of M2, ratio 1
-xm2_ref_b m2_ref VBP d_ref VDDA sg13_lv_pmos w=17u l=3.4u ng=50 $ source half of M2
+xm1_ref_a1 RBLR VBP m1_ref1 VDDA sg13_lv_pmos w=4.25u l=3.4u $ 17u by 6.8u in all, same density as the column at 4 units
+xm1_ref_b1 m1_ref1 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u $ 4x the column's area, because gm/ID is 21 at 4 units
+xm1_ref_a2 RBLR VBP m1_ref2 VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm1_ref_b2 m1_ref2 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm1_ref_a3 RBLR VBP m1_ref3 VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm1_ref_b3 m1_ref3 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm1_ref_a4 RBLR VBP m1_ref4 VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm1_ref_b4 m1_ref4 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm2_ref_a1 nin VBP m2_ref1 VDDA sg13_lv_pmos w=4.25u l=3.4u $ M2, ratio 1
+xm2_ref_b1 m2_ref1 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm2_ref_a2 nin VBP m2_ref2 VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm2_ref_b2 m2_ref2 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm2_ref_a3 nin VBP m2_ref3 VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm2_ref_b3 m2_ref3 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm2_ref_a4 nin VBP m2_ref4 VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm2_ref_b4 m2_ref4 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
 
-* NMOS mirror, each side three 10u fingers in series
+* NMOS mirror, each side two stacks of three 10u gates in series
 xmf_n d_n nin VSS VSS sg13_lv_nmos w=0.6u l=10u $ W/L 0.06 lifts the input near mid-window, so M1n and M2n see alike V_DS
-xm1_n_a nin VBN m1_n1 VSS sg13_lv_nmos w=5u l=10u $ drain finger, the series stack lowers the output conductance
-xm1_n_b m1_n1 VBN m1_n2 VSS sg13_lv_nmos w=5u l=10u $ middle finger, 150 um2 in all for the ratio sigma
-xm1_n_c m1_n2 VBN d_n VSS sg13_lv_nmos w=5u l=10u $ source finger
-xm2_n_a OUTN VBN m2_n1 VSS sg13_lv_nmos w=5u l=10u $ drain finger of M2n
-xm2_n_b m2_n1 VBN m2_n2 VSS sg13_lv_nmos w=5u l=10u $ middle finger of M2n
-xm2_n_c m2_n2 VBN d_n VSS sg13_lv_nmos w=5u l=10u $ source finger of M2n
+xm1_n_a1 nin VBN m1_n1a VSS sg13_lv_nmos w=2.5u l=10u $ the series stack lowers the output conductance, 150 um2 in all for the ratio sigma
+xm1_n_b1 m1_n1a VBN m1_n1b VSS sg13_lv_nmos w=2.5u l=10u
+xm1_n_c1 m1_n1b VBN d_n VSS sg13_lv_nmos w=2.5u l=10u
+xm1_n_a2 nin VBN m1_n2a VSS sg13_lv_nmos w=2.5u l=10u
+xm1_n_b2 m1_n2a VBN m1_n2b VSS sg13_lv_nmos w=2.5u l=10u
+xm1_n_c2 m1_n2b VBN d_n VSS sg13_lv_nmos w=2.5u l=10u
+xm2_n_a1 OUTN VBN m2_n1a VSS sg13_lv_nmos w=2.5u l=10u
+xm2_n_b1 m2_n1a VBN m2_n1b VSS sg13_lv_nmos w=2.5u l=10u
+xm2_n_c1 m2_n1b VBN d_n VSS sg13_lv_nmos w=2.5u l=10u
+xm2_n_a2 OUTN VBN m2_n2a VSS sg13_lv_nmos w=2.5u l=10u
+xm2_n_b2 m2_n2a VBN m2_n2b VSS sg13_lv_nmos w=2.5u l=10u
+xm2_n_c2 m2_n2b VBN d_n VSS sg13_lv_nmos w=2.5u l=10u
 
 * damping capacitance on the three mirror inputs
 xc_col RBL VDDA cap_cmim w=10u l=10u $ with the Mf gate and the bitline, half of c_d of the column
 xc_ref RBLR VDDA cap_cmim w=18u l=18u $ half of c_d of the reference mirror
 xc_n nin VSS cap_cmim w=20u l=20u $ half of c_d of the NMOS mirror
 
-* dummies at the array ends
-xdp1 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.68u l=3.4u ng=2 $ end dummies of the PMOS array
-xdp2 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.68u l=3.4u ng=2 $ end dummies of the PMOS array
-xdn1 VSS VSS VSS VSS sg13_lv_nmos w=5u l=10u $ end dummy of the NMOS array
-xdn2 VSS VSS VSS VSS sg13_lv_nmos w=5u l=10u $ end dummy of the NMOS array
+* dummies at the ends of every row
+xdp_col0 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.34u l=3.4u $ one unit finger at each end of each column row
+xdp_col1 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.34u l=3.4u
+xdp_col2 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.34u l=3.4u
+xdp_col3 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.34u l=3.4u
+xdp_col4 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.34u l=3.4u
+xdp_col5 VDDA VDDA VDDA VDDA sg13_lv_pmos w=0.34u l=3.4u
+xdp_ref0 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4.25u l=3.4u $ one stack-wide finger at each end of the reference row
+xdp_ref1 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4.25u l=3.4u
+xdn0 VSS VSS VSS VSS sg13_lv_nmos w=2.5u l=10u $ one 10u gate at each end of each NMOS row
+xdn1 VSS VSS VSS VSS sg13_lv_nmos w=2.5u l=10u
+xdn2 VSS VSS VSS VSS sg13_lv_nmos w=2.5u l=10u
+xdn3 VSS VSS VSS VSS sg13_lv_nmos w=2.5u l=10u
 
-* estimated wire loads, 0.2 fF/um of Metal2
-cw_d_col d_col VSS 20f $ 100 um along the column mirror and the trim array
-cw_d_ref d_ref VSS 20f $ 100 um along the reference mirror's source halves
-cw_d_n d_n VSS 10f $ 50 um along the NMOS mirror
 .ends mirror_core

@@ -43,7 +43,8 @@ xcell15 WWL15 WBL WBLB RWL15 RBL VDD VSS cim_cell
 
 * reference, read-out and conversion
 xref RWLH RBLR RBL VDDA VSS ref_bank
-xcore RBL RBLR OUTP OUTN VBP VBN TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSS mirror_core
+xtrim TRIM3 TRIM2 TRIM1 TRIM0 VBP TG3 TG2 TG1 TG0 VDDA VSS trim_switch
+xcore RBL RBLR OUTP OUTN VBP VBN TG3 TG2 TG1 TG0 VDDA VSS mirror_core
 xint OUTP OUTN CHG DIS RST VRST VDMP INT VDDA VSS integrator
 xcmp INT VR CMPCLK CMP VDDA VSS comparator
 

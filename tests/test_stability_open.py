@@ -18,18 +18,6 @@ XCH RWLH VSS cap_cmim w=4.5u l=4.5u
 .ends rwl_bias
 """
 
-CORE = """.subckt mirror_core RBL RBLR OUTP OUTN VBP VBN TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSS
-xmf_col d_col RBL VDDA VDDA sg13_lv_pmos w=2u l=1u
-xm1_col RBL VBP d_col VDDA sg13_lv_pmos w=8.5u l=3.4u
-xmf_ref d_ref RBLR VDDA VDDA sg13_lv_pmos w=0.9u l=1u
-xm1_ref RBLR VBP d_ref VDDA sg13_lv_pmos w=17u l=3.4u
-xm2_ref nin VBP d_ref VDDA sg13_lv_pmos w=17u l=3.4u
-xmf_n d_n nin VSS VSS sg13_lv_nmos w=0.6u l=10u
-xm1_n nin VBN d_n VSS sg13_lv_nmos w=5u l=10u
-.ends mirror_core
-"""
-
-
 def open_bias(text):
     return open_gates(text, "rwl_bias", stability.BIAS_PORTS, stability.SENSE)
 
@@ -59,14 +47,6 @@ def test_other_lines_of_the_cell_stay_as_they_are():
     assert "XN2 RWLH X VSS VSS sg13_lv_nmos w=2.25u l=0.13u" in lines
     assert "XCH RWLH VSS cap_cmim w=4.5u l=4.5u" in lines
     assert "XMB A B B B sg13_lv_nmos w=1u l=1u" not in lines
-
-
-def test_mirror_feedback_gates_open_with_supplies_kept():
-    text, ports, opened = open_gates(CORE, "mirror_core", stability.CORE_PORTS, stability.FEEDBACK)
-    assert ports[12:] == ["XMF_COL_GATE", "d_col", "XMF_REF_GATE", "d_ref", "XMF_N_GATE", "d_n", "nin"]
-    assert "xmf_n d_n XMF_N_GATE VSS VSS sg13_lv_nmos w=0.6u l=10u" in text.split("\n")
-    assert "xm1_n nin VBN d_n VSS sg13_lv_nmos w=5u l=10u" in text.split("\n")
-    assert opened["col"]["nets"]["gate"] == "RBL"
 
 
 def test_loop_break_holds_the_gate_and_copies_the_load():
@@ -102,7 +82,7 @@ def test_wrong_device_fails(old, new, message):
 
 def test_missing_or_doubled_cell_fails():
     with pytest.raises(BenchError, match="0 definitions of rwl_bias"):
-        open_bias(CORE)
+        open_bias(BIAS.replace("rwl_bias", "rwl_spare"))
     with pytest.raises(BenchError, match="2 definitions of rwl_bias"):
         open_bias(BIAS + BIAS)
 
