@@ -1,7 +1,7 @@
 * conversion bench stimulus, typed out by make_stimulus.py from tests/cases/conversion_frames.toml
 
 * pin sources
-vs_rst_n s_rst_n 0 pwl(0n 0 200n 0 200.2n {vdd_dig})
+vs_rst_n s_rst_n 0 pwl(0n {vdd_dig} 0.1n {vdd_dig} 0.3n 0 200n 0 200.2n {vdd_dig})
 vs_start s_start 0 pwl(0n 0 8200n 0 8200.2n {vdd_dig} 46700n {vdd_dig} 46700.2n 0)
 vs_wen s_wen 0 pwl(0n 0 300n 0 300.2n {vdd_dig} 1900n {vdd_dig} 1900.2n 0 34300n 0 34300.2n {vdd_dig} 35900n {vdd_dig} 35900.2n 0)
 vs_wdata s_wdata 0 pwl(0n 0 300n 0 300.2n {vdd_dig} 34300n {vdd_dig} 34300.2n 0)

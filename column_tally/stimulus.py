@@ -131,6 +131,11 @@ def sources(plan):
     waves = {name: _Wave() for name in PINS}
     for bit in range(4):
         waves[f"trim{bit}"] = _Wave(plan.frames[0].trim >> bit & 1)
+    # Assert RST_N by an edge at 0.1 ns rather than holding it low from 0. d_cosim runs the logic on an
+    # input event only, so until then its outputs rest at 0, RST is open and INT floats at 0 V under the
+    # comparator's first clock, where Newton failed in mismatch samples.
+    waves["rst_n"] = _Wave(1)
+    waves["rst_n"].points += [(0.1, 1), (0.3, 0)]
     waves["rst_n"].set(RESET_RELEASE_EDGE, 1)
     _write_burst(waves, RESET_RELEASE_EDGE + 1, plan.weights)
 

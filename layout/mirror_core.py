@@ -277,11 +277,13 @@ def cap_cmim(side):
         return CAP_CELLS[side]
     name = f"cap_cmim_{side:g}x{side:g}".replace(".", "p")
     target = OUT.parent / f"{name}.gds"
-    with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as script:
-        script.write(PCELL_SCRIPT)
-    environment = dict(os.environ, CAP_SIDE=f"{side:g}", CAP_OUT=str(target))
-    done = subprocess.run(["klayout", "-b", "-r", script.name], env=environment, capture_output=True, text=True)
-    os.unlink(script.name)
+    # Give KLayout a temporary folder of its own: the kit's PCell library writes its preprocessed modules
+    # under fixed names there, and two builds side by side would remove each other's files.
+    with tempfile.TemporaryDirectory() as folder:
+        script = Path(folder) / "cap_cmim.py"
+        script.write_text(PCELL_SCRIPT)
+        environment = dict(os.environ, CAP_SIDE=f"{side:g}", CAP_OUT=str(target), TMPDIR=folder)
+        done = subprocess.run(["klayout", "-b", "-r", str(script)], env=environment, capture_output=True, text=True)
     if done.returncode or not target.exists():
         sys.exit(f"KLayout could not draw the cap_cmim PCell of {side:g} um: {done.stdout}{done.stderr}")
     library = gdstk.read_gds(str(target))

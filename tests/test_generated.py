@@ -108,8 +108,9 @@ def test_pin_sources_give_the_pin_level():
     plan = stimulus.plan({"weights": 0xffff, "frame": [{"act": 0x0001, "trim": 9}]})
     lines = {line.split()[0]: line for line in stimulus.sources(plan)}
     release = stimulus.edge_ns(stimulus.RESET_RELEASE_EDGE) - stimulus.PERIOD_NS / 2
-    # RST_N low from power-up, high from its release on
-    assert lines["vs_rst_n"].startswith(f"vs_rst_n s_rst_n 0 pwl(0n 0 {release:g}n 0 {release + 0.2:g}n {{vdd_dig}}")
+    # RST_N asserted by an edge at 0.1 ns, high from its release on
+    assert lines["vs_rst_n"].startswith(
+        f"vs_rst_n s_rst_n 0 pwl(0n {{vdd_dig}} 0.1n {{vdd_dig}} 0.3n 0 {release:g}n 0 {release + 0.2:g}n {{vdd_dig}}")
     # trim 9 holds TRIM3 and TRIM0 high and the others low
     assert lines["vs_trim0"] == "vs_trim0 s_trim0 0 {vdd_dig}"
     assert lines["vs_trim1"] == "vs_trim1 s_trim1 0 0"
