@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/column_tally.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all rtl layout layout-png generated test conversion sizing crossings signoff clean
+.PHONY: all rtl layout extracted layout-png generated test conversion sizing crossings signoff clean
 
-all: rtl layout
+all: rtl extracted
 
 # logic image that d_cosim loads
 rtl: build/rtl/tally_ctrl.vvp
@@ -21,6 +21,13 @@ layout: build/gds/mirror_core.gds
 build/gds/mirror_core.gds: layout/mirror_core.py
 	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
 	$(PYTHON) layout/mirror_core.py
+
+# the core as Magic extracts it, with its parallel fingers merged, which the column's benches simulate
+extracted: build/extracted/mirror_core_merged.spice
+
+build/extracted/mirror_core_merged.spice: build/gds/mirror_core.gds tools/layout/merge_fingers.py
+	signoff extract signoff/mirror_core.toml mirror_core
+	$(PYTHON) tools/layout/merge_fingers.py build/extracted/mirror_core.spice $@
 
 # the picture of the core in the datasheet
 layout-png: layout
@@ -45,7 +52,7 @@ sizing:
 crossings: rtl
 	$(PYTHON) tools/crossings/run.py
 
-signoff: rtl layout
+signoff: rtl extracted
 	signoff run signoff/mirror_core.toml
 	signoff run $(CONFIG)
 
