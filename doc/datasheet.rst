@@ -59,10 +59,11 @@ swapped pattern order), or that lacks a count, raises ``ValueError``.
 Characteristics
 ---------------
 
-Schematic figures from the CI run of ``.ci/run`` on commit 514a539 (``signoff run
-signoff/column_tally.toml``), at the corners named; the last column names the bench. Whole-column
-figures come from the transistors. The specification's limit stands beside each; a row not met is
-listed in ``signoff/pending``.
+Figures from the CI run of ``.ci/run`` on commit 25443ab (``signoff run
+signoff/column_tally.toml``), at the corners named; the last column names the bench. Every bench
+simulates the drawn core as extracted (``make extracted``) and the other blocks as schematics, and
+whole-column figures come from the transistors. The specification's limit stands beside each; a row
+not met is listed in ``signoff/pending``.
 
 ====================================  ========================  =====================  ==============  ==========
 Characteristic                        Condition                 Value                  Limit           Bench
@@ -76,32 +77,60 @@ VDDA power, 16 cells                  tt_27C_1v20               12.2 uW         
 Energy per conversion                 tt_27C_1v20               156.1 pJ               80 pJ, stretch  conversion
 INL after trim, endpoint fit          tt_27C_1v20, transistors  0.25 cell              at most 0.5     sweep
 Gain error after trim                 tt, 10 samples            at most 1.56%          at most 3%      trim
-Ratio sigma over mean, before trim    tt, 30 samples            1.72%                  at most 2%      ratio
-Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.88% (ff)     at most 2%      drift
-Settling, 8 to 9 cells, 1%            ss_0C_1v08                85.1 ns                at most 200 ns  settle
-Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          197.3 ns               at most 200 ns  settle
+Ratio sigma over mean, before trim    tt, 30 samples            1.39%                  at most 2%      ratio
+Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.98% (ff)     at most 2%      drift
+Settling, 8 to 9 cells, 1%            ss_0C_1v08                126.5 ns               at most 200 ns  settle
+Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          130.2 ns               at most 200 ns  settle
 Least phase margin                    five corners              65.6 deg (ff, RWLH)    at least 45     stability
 Mirror knee above window top          105 nA, code 15, +3 sig.  5.9 mV (ff, 1.08 V)    at least 0      compliance
 RWLH offset against RWLREF            tt, 30 samples            2.68 mV at most,       6 mV, 2 mV      rwlh_offset
                                                                 1.01 mV one sigma
+Column mirror ratio, core alone       17 units, code 8          0.9959 to 1.0044       0.99 to 1.01    core_ratio
 ====================================  ========================  =====================  ==============  ==========
 
-The trim code that the procedure picked at tt_27C_1v20 without mismatch is 10 (the sweep bench); the
-ratio at code 8 sits 0.9 to 1.8% below 1 at every corner (drift bench) because RBL lies below RBLR at 16 cells.
+The RWLH offset comes from rwl_bias alone, a schematic. The column mirror's ratio on the core alone
+comes from ``signoff run signoff/mirror_core.toml`` at tt_27C_1v20, ss_0C_1v08 and ff_70C_1v32.
+
+The trim code that the procedure picked at tt_27C_1v20 without mismatch is 11 (the sweep bench), and
+the ten mismatch samples of the trim bench picked codes 10 to 15. The DC ratio at code 8 sits 0.7 to
+1.5% below 1 at every corner (drift bench, 0.9877 at tt) because RBL lies below RBLR at 16 cells.
+
+Drawn core
+----------
+
+The three mirrors, the trim fingers, their dummies and the damping capacitors are drawn as one cell,
+mirror_core, 108 um by 75 um (8,119 um2), by ``layout/mirror_core.py``. The column mirror's 25 M1 and
+23 M2 unit fingers (0.34 um by 3.4 um) and the nine trim fingers fill three rows of 19, alternating M1
+and M2, with the trim steps in the middle row. The centroids of M1 and M2 share their row and lie
+0.9 um apart along it, a fifth of the finger pitch. The reference mirror's four M1 and four M2 stacks sit in one row in the order ABBA BAAB, and
+the NMOS mirror's two stacks a side sit in two rows, AB over BA. Every row ends in a dummy. The D node
+and the gate line of each row run on Metal2 tracks that every finger of the row reaches alike, and
+the three cap_cmim capacitors (the kit's PCells) sit above the N-well. The trim gate switches are a
+schematic cell beside the core (trim_switch).
+
+Every bench of the column simulates the core as Magic extracts it, with its wiring capacitance, and the
+rest of the column as schematics with estimated wire loads.
+
+.. figure:: mirror_core_layout.png
+
+   mirror_core as drawn by ``make layout`` (``make layout-png``): the NMOS mirror at the bottom between
+   two substrate ties, the reference row and the three column rows in the N-well, the damping
+   capacitors above, and the Metal3 spines on the left.
 
 Curves
 ------
 
 .. figure:: conversion.png
 
-   INT and VR over the conversion bench at tt_27C_1v20 (schematic), from the CI run on commit
-   514a539: the power-up wait, which brings INT from 0 V to VR while the weights are written, then
+   INT and VR over the conversion bench at tt_27C_1v20 (schematic, before the core was drawn), from
+   the CI run on commit 514a539: the power-up wait, which brings INT from 0 V to VR while the weights are written, then
    16 cells, no activation, 8 cells and no weight. Outside the integrate and count phases RST holds
    INT at VRST.
 
 .. figure:: sweep.png
 
-   COUNT against active cells after trim at tt_27C_1v20 (schematic, transistors), from the CI run on
-   commit 514a539, with the line through COUNT(0) and COUNT(16). The INL is 0.25 cell, one count at
-   3 cells. The other corners' linearity waits for the real-number model.
+   COUNT against active cells after trim at tt_27C_1v20 (schematic, transistors, before the core
+   was drawn), from the CI run on commit 514a539, with the line through COUNT(0) and COUNT(16). The
+   INL is 0.25 cell, one count at 3 cells; the CI run on commit 25443ab, on the extracted core, gives
+   the same INL at trim code 11. The other corners' linearity waits for the real-number model.
 

@@ -278,6 +278,17 @@ Newton failures that no smaller step cures
    edge. The cause inside ngspice and the models is not found, so a run can still stop on a time point
    that no retry passes.
 
+Logic outputs at 0 until the first clock edge
+   On the extracted core, mismatch sample 9 of the trim bench stopped at 50.55 ns, the first rising
+   clock edge, with "trouble with node iref", as samples 2, 3 and 8 had on the schematic. The saved
+   deck showed RST low and INT floating at the 0 V of its .ic while the comparator took its first
+   clock, which pulled INT and VR down by 3 mV as every retry failed. d_cosim runs the logic only on an
+   input event, and RST_N rested low from 0, so the logic's reset reached its outputs only at the first
+   clock edge, and until then every output sat at 0. RST_N now falls at 0.1 ns, an edge that asserts
+   the reset at once, so RST closes at 1.3 ns and INT is held at VRST through the first clock. The
+   saved deck then runs through. The gmin, cshunt and itl4 settings that first let such samples pass
+   are kept, because a change to them moves the figures.
+
 Clock and pin drivers took a third of a frame
    A frame of the conversion bench took 88 s of one core at tt_27C_1v20, about 8,400 points at 4.5
    Newton iterations each, 91% of it in device evaluation. An idle cycle took 48 points: ngspice cuts
@@ -320,3 +331,63 @@ vr_buffer defined twice
    vr_buffer beside vr_ref, and signoff writes a listed cell's children into the run's netlist as
    well. The benches list vr_ref alone, and a whole-column run fails if any subcircuit is defined
    twice.
+
+Drawn core
+----------
+
+Figures in this section are from the extracted core (Magic, capacitance only) unless a line says
+otherwise.
+
+P+ more than 20 um from a well tie
+   The first drawing held the reference mirror in two rows and the feedback devices in a row of their
+   own, with N-well ties only above and below the PMOS rows. The kit's deck found two places of P+ more
+   than 20 um from a tie (LU.a). The reference mirror now sits in one row of ten stacks with both
+   feedback devices at its end, which also leaves no empty well. The two ties are 29 um apart, so no
+   P+ lies more than 15 um from one.
+
+Wiring on the D node five times its estimate
+   The schematic carried 20 fF on d_col, 20 fF on d_ref and 10 fF on d_n. The drawn d_col runs the
+   length of three rows of 21 unit fingers and reads 94 fF of wiring, d_ref 34 fF and d_n 45 fF; RBL
+   holds 138 fF of wiring beside its 150 fF capacitor. c_d sets the decay rate of the column mirror's
+   step, so the settle bench reads 126.5 ns at ss_0C_1v08 against 85.1 ns on the schematic (CI run on
+   commit 25443ab). The row's 200 ns holds. At ff, 70 C and 1.08 V the settling improves from 197.3
+   to 130.2 ns, because the larger RBL wiring damps the overshoot that the RWLH buffer returns.
+
+Every unit finger a device of its own
+   Magic extracts each of the core's unit fingers as a device of its own, 104 devices where the
+   schematic has 27, and the conversion bench's power-up wait and four frames took 308 s of one core at
+   tt_27C_1v20 against 268 s on the schematic. ``tools/layout/merge_fingers.py`` merges the fingers
+   that share their nets and size into one multi-finger device, summing their junction areas, and drops
+   the dummies whose four terminals are one net, which leaves 42 MOS devices. The column's benches
+   simulate that netlist (``make extracted``), and the same run takes 261 s with the same counts, power
+   and energy. Each merged device takes one mismatch draw for its whole area, as the schematic's do.
+
+Damping left out no longer fails the row
+   The planted fault nmos_damping_left_out removes the 20 um capacitor on the NMOS mirror's input.
+   On the schematic the NMOS loop then read 1.9 degrees. On the extracted core the input's own wiring
+   (152 fF, the reference row's drain track, both NMOS rows and the spine) leaves 45.5 degrees at
+   ss_0C_1v08 and 48.4 at tt, so spec:stability (at least 45) no longer catches it. The capacitor is
+   kept, because it brings the loop to 68 degrees against the project's 50 with wire loads. The fault
+   stays planted and is listed in ``signoff/pending``; the fault nmos_damping_on_d_node, the same
+   capacitor on d_n, reads 21.4 degrees and is caught.
+
+Trim codes higher on the extracted core
+   On the extracted core the trim picks code 11 at tt_27C_1v20 where the schematic picked 10, and
+   codes 10 to 15 in the ten mismatch samples where the schematic's spread from 6 to 15, so two
+   samples sit at the top of the range (CI run on commit 25443ab). The gain error still holds in each
+   (at most 1.56%). The DC ratio moved the other way (mean over 30 samples 0.990 against 0.984, and
+   0.9877 against 0.9861 at code 8 without mismatch), so the shift lies in the conversion's dynamics.
+   A likely part is the core's own wiring on OUTN (67 fF), which DIS connects from the dump level to
+   INT at the start of the count, so the charge taken grows with INT and lowers the slope; this has
+   not been run apart.
+
+Loop margins on an extracted core
+   The stability bench opened each mirror loop by moving Mf's gate onto a port of a rewritten cell,
+   which fails on an extracted core whose devices are renumbered. The bench now drives the mirror
+   inputs through the core's ports only: it injects a test current at RBL and RBLR, reads i(OUTP),
+   v(RBLR) over the input current and i(OUTN), fits each response with a rational function, and
+   converts the damping of each loop's pole pair to the margin of the equivalent two-pole loop (for
+   the NMOS loop after dividing out the reference pair). On the schematic the two methods agree within
+   2.6 degrees between 30 and 80 degrees, except the NMOS loop at four units, which reads 3.4 to 4.6
+   degrees lower, because its loop gain has a third pole that the two-pole conversion charges against
+   the margin.

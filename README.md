@@ -31,54 +31,64 @@ IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL-
 
 ## Results
 
-Every figure is on the schematic (no block is drawn yet) and comes from the CI run of `.ci/run` on a
-clean clone of commit 514a539 with an empty HOME; a second run on commit 8c4c00e gave the same figures
-in every printed digit. Its `signoff run signoff/column_tally.toml` ended
-SIGNOFF OPEN: 13 of 21 items passed, and every other item is on `signoff/pending`. Whole-column
-figures are from the transistors with tally_ctrl in Icarus.
+Every figure comes from the CI run of `.ci/run` on a clean clone of commit 25443ab with an empty HOME.
+The drawn core, mirror_core, is simulated in every bench as Magic extracts it (with its parallel
+fingers merged), and the other blocks are schematics with estimated wire loads, so each figure below
+is from the extracted core and schematics unless its row says otherwise. Whole-column figures are from
+the transistors with tally_ctrl in Icarus. `signoff run signoff/column_tally.toml` ended SIGNOFF OPEN:
+15 of 21 items passed, and every other item is on `signoff/pending`. `signoff run
+signoff/mirror_core.toml` ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
 | function_typical | 0 MAC errors | 0 in 4 VALID frames | tt_27C_1v20 | conversion | met |
-| function | 0 MAC errors | 0 at each corner (COUNT 63 to 64 for 16 cells, 32 to 33 for 8) | all five corners | conversion | met |
+| function | 0 MAC errors | 0 at each corner | all five corners | conversion | met |
 | count_zero | at most 1 count | 1 count | ff_70C_1v32 | conversion | met |
 | power | at most 16 uW | 12.2 uW | tt_27C_1v20 | conversion | met |
 | energy (stretch) | at most 80 pJ | 156.1 pJ | tt_27C_1v20 | conversion | stretch, not met |
-| inl | at most 0.5 cells | 0.25 cells (trim code 10, worst at 3 cells), transistors | tt_27C_1v20 | sweep | met at tt; open at the other four corners, which wait for the model |
+| inl | at most 0.5 cells | 0.25 cells (trim code 11, worst at 3 cells), transistors | tt_27C_1v20 | sweep | met at tt; open at the other four corners, which wait for the model |
 | inl_stretch (stretch) | at most 0.25 cells | 0.25 cells, transistors | tt_27C_1v20 | sweep | met at tt |
-| gain_error | at most 3% | 0% in seven samples, 1.56% in three | tt_27C_1v20, 10 samples | trim | met |
-| ratio_sigma | at most 0.02 | 0.0172 | tt_27C_1v20, 30 samples | ratio | met |
-| drift | at most 2% | 0.36 (tt), 0.43 (ss), 0.88 (ff), 0.38 (sf), 0.37 (fs) % | all five corners | drift | met |
-| settle | at most 200 ns | 85.1 ns | ss_0C_1v08 | settle | met |
-| stability | at least 45 deg | 69.0 (tt), 68.2 (ss), 65.6 (ff), 66.4 (sf), 66.5 (fs) deg; least is the RWLH buffer with 16 wordlines on at ff | all five corners | stability | met |
+| gain_error | at most 3% | 0% in five samples, 1.56% in five | tt_27C_1v20, 10 samples | trim | met |
+| ratio_sigma | at most 0.02 | 0.0139 | tt_27C_1v20, 30 samples | ratio | met |
+| drift | at most 2% | at most 0.98% (ff_70C_1v32), least 0.42% | all five corners | drift | met |
+| settle | at most 200 ns | 126.5 ns | ss_0C_1v08 | settle | met |
+| stability | at least 45 deg | 67.5 (tt), 68.4 (ss), 65.6 (ff), 68.0 (sf), 67.0 (fs) deg; the least is the RWLH buffer with 16 wordlines on at ff, elsewhere the NMOS mirror at 4 units | all five corners | stability | met |
+| latchup_rule | 0 violations | 0 | core GDS | rules | met |
+| wide_metal_rule | 0 violations | 0 | core GDS | rules | met |
 | compliance_headroom (own row) | at least 0 mV | 5.9 mV at ff_70C_1v32 with 1.08 V, the least of every corner at 1.08 and 1.32 V | all five corners | compliance | met |
-| rwlh_offset (own row) | at most 6 mV in every sample | 2.68 mV | tt_27C_1v20, 30 samples | rwlh_offset | met |
-| rwlh_offset_sigma (own row) | at most 2 mV | 1.01 mV | tt_27C_1v20, 30 samples | rwlh_offset | met |
-| settle_hot_low_supply (own row) | at most 200 ns | 197.3 ns | ff_70C_1v32 at 1.08 V | settle | met |
+| rwlh_offset (own row) | at most 6 mV in every sample | 2.68 mV (rwl_bias schematic) | tt_27C_1v20, 30 samples | rwlh_offset | met |
+| rwlh_offset_sigma (own row) | at most 2 mV | 1.01 mV (rwl_bias schematic) | tt_27C_1v20, 30 samples | rwlh_offset | met |
+| settle_hot_low_supply (own row) | at most 200 ns | 130.2 ns | ff_70C_1v32 at 1.08 V | settle | met |
 | model_agreement | at most 1 count | none: no model | tt_27C_1v20 | sweep | open |
 | logic_bench | 0 failures | none: no model bench (the RTL bench passes its 75 checks in `make test`) | | | open |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | none: no flow | | | open |
-| latchup_rule, wide_metal_rule | | none: no layout | | | open |
 
-The planted fault nmos_damping_left_out is caught by the stability row (0.27 degrees at
-ss_0C_1v08). Each block's shortest bench at the crossings of the ranges is in `doc/crossings.rst`.
+The drawn core's own configuration holds it to zero DRC errors in the kit's KLayout deck, an LVS match
+against `cells/mirror_core.spice` (56 devices and 12 ports), and the row column_ratio_17 on the
+extracted core alone: 0.9959 (ss), 1.0004 (tt) and 1.0044 (ff) against a band of 0.99 to 1.01, the
+same as the schematic to the printed digit. The core is 108 um by 75 um (8,119 um2).
 
-CPU time. The CI run on 514a539 took 5,919 s of user and 33 s of system time, 99 core-minutes against
-the budget of 120, and 14.3 minutes of wall time on 8 cores; the run on 8c4c00e took 6,236 s, 104
-core-minutes, and 15.0 minutes. Of that, the trim bench over 10 samples took
-2,510 s of ngspice CPU (two readings a sample, 125 to 145 s for the first run and 105 to 125 s for
-the second) and the sweep bench 1,369 s. A frame costs what its counting cycles cost: the conversion
-bench's power-up wait and four frames took 268 s of one core at tt_27C_1v20 (58 s a frame, `signoff
-sim` with one core), and the sweep's run of 16 to 11 cells, 6.3 frames of long counts, took 502 s
-(80 s a frame). The 60 s budget is therefore met on the conversion bench's mix of frames and missed by
-frames that count 40 or more. The longest serial chain, the sweep's trim followed by its run of 16 to
-11 cells, took 14 minutes of wall time.
+Planted faults. nmos_damping_on_d_node is caught by the stability row (21.4 degrees at ss_0C_1v08),
+and m2_finger_on_m1_side by LVS of the core. nmos_damping_left_out is no longer caught: on the
+extracted core the NMOS loop keeps 45.5 degrees at ss_0C_1v08 without its damping capacitor, because
+of the input's own wiring, so the fault is listed in `signoff/pending` (design notes). Each block's
+shortest bench at the crossings of the ranges is in `doc/crossings.rst`, from the schematic.
+
+CPU time. The CI run took 5,913 s of user and 37 s of system time, 99 core-minutes against the budget
+of 120, and 14.8 minutes of wall time on 8 cores. Of that, the trim bench over 10 samples took 2,467 s
+of ngspice CPU and the sweep bench 1,373 s. A frame costs what its counting cycles cost: the conversion
+bench's power-up wait and four frames took 261 s of one core at tt_27C_1v20 (57 s a frame, `signoff
+sim` with one core, on the same commit), and the sweep's run of 16 to 11 cells, 6.3 frames of long
+counts, took 521 s (80 s a frame). The 60 s budget is therefore met on the conversion bench's mix of
+frames and missed by frames that count 40 or more. The longest serial chain, the sweep's trim followed
+by its run of 16 to 11 cells, took 14 minutes of wall time.
 
 ## Tools
 
 The project needs these tools on PATH: ngspice with its XSPICE code models and the Icarus shim for
-d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with numpy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff` runs every bench at the
+d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, Magic and Netgen, Python 3 with numpy, pytest,
+gdstk and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+of this workplace. `signoff` runs every bench at the
 locked corners and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list in `signoff/pending`.
 
@@ -94,7 +104,15 @@ measurements):
 
     make test
 
-`make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make crossings` runs
+Draw the core into `build/gds/mirror_core.gds` (`layout/mirror_core.py`, a few seconds; the kit's
+cap_cmim PCells come from KLayout), extract it into the netlist that the column's benches simulate
+(`signoff extract`, then `tools/layout/merge_fingers.py`), and redraw its picture in `doc/`:
+
+    make layout
+    make extracted
+    make layout-png
+
+`make signoff` runs the whole sign-off of both configurations, as CI does after the tests (`.ci/run`). `make crossings` runs
 each block's shortest bench at the crossings of the ranges that the locked corners leave out and writes
 `doc/crossings.rst`; it is not part of CI.
 
@@ -134,12 +152,14 @@ bit, so all 16 rows can be written during one frame; one row is written every tw
 | Folder | Contents |
 |---|---|
 | `cells/` | the leaf blocks, one hand-written SPICE subcircuit a file; vr_buffer is the follower that vr_ref holds twice |
+| `layout/` | the gdstk script that draws mirror_core |
 | `netlists/` | the column and macro netlists with estimated wire loads, typed out by `make_netlists.py` |
 | `rtl/` | tally_ctrl in SystemVerilog |
 | `benches/` | ngspice decks and the command benches that signoff runs |
 | `column_tally/` | the trim procedure, the stimulus of whole-column runs and the measurements |
 | `tools/sizing/` | gm/ID and delay tables from ngspice sweeps, written into `build/sizing/` |
 | `tools/crossings/` | the crossings configuration and the script that writes `doc/crossings.rst` |
+| `tools/layout/` | the script that draws a picture of a GDS with the kit's colours |
 | `tests/` | pytest tests, the RTL bench in `tests/logic`, test inputs in `tests/cases`, planted faults in `tests/faults` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (the column, and the drawn core of kind analog), the locked limits and the list of open items |
 | `doc/` | the datasheet, the design review, the design notes and the sizing note |
