@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/column_tally.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all rtl layout extracted layout-png generated test conversion sizing crossings signoff clean
+.PHONY: all rtl layout extracted layout-png plots flow generated test conversion sizing crossings signoff clean
 
 all: rtl extracted
 
@@ -33,6 +33,11 @@ build/extracted/mirror_core_merged.spice: build/gds/mirror_core.gds tools/layout
 layout-png: layout
 	$(PYTHON) tools/layout/draw_png.py build/gds/mirror_core.gds doc/mirror_core_layout.png
 
+# the datasheet's curves, from the run folders of the last make signoff
+plots: layout-png
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py
+
 # typed-out netlists and stimulus
 generated:
 	$(PYTHON) netlists/make_netlists.py
@@ -41,9 +46,16 @@ generated:
 test: rtl
 	$(PYTHON) -m pytest -v tests
 
-# one conversion at one corner, printing its counts
-conversion: rtl
-	signoff sim $(CONFIG) conversion --corner $(CORNER)
+# one conversion at one corner, printing each frame's MAC, COUNT, VALID and OVF
+conversion: rtl extracted
+	@echo "conversion bench at $(CORNER): the power-up wait and four frames (MAC 16, 0, 8, 0) of the whole"
+	@echo "column on transistors, with the logic in Icarus; about 4.5 minutes of one core"
+	signoff sim $(CONFIG) conversion --corner $(CORNER) --out build/conversion
+	@grep -h "^frame " build/conversion/spec/conversion/$(CORNER)/post.log
+
+# the logic's stock OpenROAD flow, with its slack and violations
+flow:
+	$(PYTHON) flow/run_flow.py
 
 sizing:
 	$(PYTHON) tools/sizing/gmid_tables.py

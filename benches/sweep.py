@@ -1,4 +1,4 @@
-"""Count against active cells on the transistors, after trim: 0 to 16 cells in three runs of back-to-back frames."""
+"""Count against active cells after trim: the real-number model at every corner, the transistors at tt."""
 
 import sys
 from pathlib import Path
@@ -6,28 +6,78 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import trim as trim_bench  # noqa: E402
-from column_tally import bench, linearity, runs  # noqa: E402
+from column_tally import bench, linearity, model, runs, trim  # noqa: E402
 
 TRANSISTOR_CORNER = "tt_27C_1v20"
 # Each run falls from its largest count to its smallest, so that it ends soonest after the last DIS.
 GROUPS = ((16, 15, 14, 13, 12, 11), (10, 9, 8, 7, 6, 5), (4, 3, 2, 1, 0))
+ALL_CELLS = tuple(range(16, -1, -1))
 
 
-def main():
-    environment = runs.Environment()
-    if environment.corner != TRANSISTOR_CORNER:
-        raise ValueError(f"at {environment.corner} the linearity comes from the real-number model, which is not built yet")
+def print_counts(source, code, counts):
+    for cells in linearity.CELLS:
+        print(f"{source} at code {code}: COUNT({cells}) = {counts.get(cells)}")
+
+
+def model_sweep(environment, parameters):
+    """The model trimmed as production trims the column, then its counts at 0 to 16 cells."""
+    folder = environment.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model.build(folder)
+
+    def read(code, cells):
+        return model.sweep(image, parameters, code, cells, environment.vdd)
+
+    result = trim.trim(read)
+    for sample in result.readings:
+        print(f"model reading at code {sample.code}: COUNT(0) {sample.count0}, COUNT(16) {sample.count16}, "
+              f"slope {sample.slope}")
+    print(f"model trim code {result.code}, slope {result.slope}", flush=True)
+    counts = read(result.code, ALL_CELLS)
+    print_counts("model", result.code, counts)
+    return image, result.code, counts
+
+
+def transistor_sweep(environment):
+    """The whole column on transistors, trimmed, then converted at 0 to 16 cells in three runs."""
     result = trim_bench.trimmed(environment)
-    print(f"trim code {result.code}, slope {result.slope}")
+    print(f"transistor trim code {result.code}, slope {result.slope}", flush=True)
     plans = {f"cells{group[0]:02d}to{group[-1]:02d}": runs.reading(result.code, group) for group in GROUPS}
     counts = {}
     for found in runs.run_all(environment, plans).values():
         counts.update(runs.counts(found))
-    for cells in linearity.CELLS:
-        print(f"COUNT({cells}) = {counts.get(cells)}")
-    inl, where = linearity.endpoint_inl(counts)
-    print(f"worst at {where} cells")
-    print(f"inl_cells = {inl:.4g}")
+    print_counts("transistors", result.code, counts)
+    return result.code, counts
+
+
+def main():
+    environment = runs.Environment()
+    print(f"sweep at {environment.corner}", flush=True)
+
+    # block runs and the model
+    parameters, cpu = model.block_runs(environment)
+    print(f"block runs: {cpu:.0f} s of CPU", flush=True)
+    image, model_code, model_counts = model_sweep(environment, environment.folder / "column_params.txt")
+    model_inl, model_where = linearity.endpoint_inl(model_counts)
+    print(f"model: INL {model_inl:.4g} cells at code {model_code}, worst at {model_where} cells")
+    print(f"model_trim_code = {model_code}")
+    print(f"inl_cells_model = {model_inl:.4g}")
+    if environment.corner != TRANSISTOR_CORNER:
+        print(f"inl_cells = {model_inl:.4g}")
+        return
+
+    # transistors beside the model at their own code
+    code, counts = transistor_sweep(environment)
+    transistor_inl, transistor_where = linearity.endpoint_inl(counts)
+    print(f"transistors: INL {transistor_inl:.4g} cells at code {code}, worst at {transistor_where} cells")
+    at_code = model.sweep(image, environment.folder / "column_params.txt", code, ALL_CELLS, environment.vdd)
+    print_counts("model", code, at_code)
+    error, where = model.model_error(at_code, counts)
+    print(f"model against transistors at code {code}: largest difference {error} counts at {where} cells")
+    print(f"transistor_trim_code = {code}")
+    print(f"inl_cells_transistors = {transistor_inl:.4g}")
+    print(f"model_error_counts = {error}")
+    print(f"inl_cells = {max(model_inl, transistor_inl):.4g}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import conftest
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "tally_ctrl.sv"
 
@@ -24,6 +26,7 @@ def test_bench_and_reset_test_pass_in_icarus(tmp_path):
     summary = re.search(r"(?m)^(\d+) passed, (\d+) failed$", done.stdout)
     assert done.returncode == 0 and summary, "the bench ended without its summary line"
     assert int(summary[1]) > 0 and int(summary[2]) == 0, done.stdout
+    conftest.BENCH_SUMMARIES.append(f"RTL bench of tally_ctrl: {summary[1]} checks passed, {summary[2]} failed")
 
 
 def test_synthesises_without_latches(tmp_path):

@@ -116,36 +116,10 @@ cap_cmim PCells come from KLayout), extract it into the netlist that the column'
 each block's shortest bench at the crossings of the ranges that the locked corners leave out and writes
 `doc/crossings.rst`; it is not part of CI.
 
-## Pins
+## Pins and timing
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDDA, VDD, VSS | supply | analog and logic supplies, 1.08 to 1.32 V, tied to one voltage (within 10 mV), common ground |
-| IREF | analog in | 100 nA sourced into the pin, 95 to 105 nA |
-| CLK | in | 10 MHz clock |
-| RST_N | in | asynchronous reset, active low; hold it low for 25 us after the supplies are up, so VR has settled, and the macro then waits 80 cycles with INT held at VRST |
-| START | in | starts a frame at the next rising edge once the power-up wait has ended; held high, frames run back to back |
-| ACT[15:0] | in | activations, sampled at cycle 0 |
-| WEN, WADDR[3:0], WDATA | in | weight write, queued for each row and applied while the wordlines are off, also in the power-up wait |
-| TRIM[3:0] | in | gain trim, sampled at cycle 0; code c gives a mirror ratio of 0.92 + 0.01 c |
-| COUNT[6:0] | out | result: 4 counts per active cell that stores a 1 |
-| VALID | out | one-cycle strobe at cycle 127 of every frame, with a new COUNT |
-| OVF | out | INT never crossed VR; COUNT is held at 127 |
-| BUSY | out | high while RST_N is low, through the power-up wait, and while a frame runs |
-
-## Conversion
-
-| Cycles | Phase | What happens |
-|---|---|---|
-| 80 cycles after RST_N rises | power-up wait | RST holds INT at VRST, wordlines off, START ignored, BUSY high, writes applied one row every two cycles; with START high the first frame begins at the 81st rising edge and is VALID |
-| 0 to 15 | settle | ACT and TRIM sampled, wordlines on, INT reset to VRST, column output on its dump node VDMP |
-| 16 to 31 | integrate | CHG steers the column output onto INT for exactly 16 cycles |
-| 32 on | count | wordlines off, DIS steers the NMOS mirror onto INT, the comparator decides at each falling edge, the counter counts rising edges while INT is above VR |
-| first edge after the crossing | stop | DIS returns the NMOS output to its dump node, the counter stops, RST holds INT at VRST until cycle 16 of the next frame |
-| 127 | result | COUNT (the counter less the pedestal's 4, floored at 0), VALID and OVF update |
-
-A weight written in the settle or integrate phase waits for cycle 32. Every row keeps its own pending
-bit, so all 16 rows can be written during one frame; one row is written every two cycles.
+The pins, the conversion's cycles, the trim and the model are described in `doc/datasheet.rst`, the
+user guide of the macro.
 
 ## Layout of the repository
 
