@@ -107,44 +107,94 @@ code 8, picks a code, and reads 16 cells at that code and then at steps of one u
 trim moves it by at most 0.32 count. A reading whose 16-cell count is not above the 0-cell count (a
 swapped pattern order), or that lacks a count, raises ``ValueError``.
 
+Model
+-----
+
+``rtl/column_tally_model.sv`` is a drop-in model of the macro for system simulation: tally_ctrl, as
+drawn, beside ``rtl/column_model.sv``, a real-number model of the analog column that follows the
+charge balance of each frame. The supplies and IREF are ``real`` ports (V and A), the other pins are
+the macro's. Compile it with the logic:
+
+.. code-block:: sh
+
+   iverilog -g2012 rtl/tally_ctrl.sv rtl/column_model.sv rtl/column_tally_model.sv your_bench.sv
+
+The model holds, as tables, the bitline current at 0 to 16 active cells in units of IREF (with the
+leakage of the off cells), the pedestal, the column mirror's ratio at each trim code and its change
+across the integrator window, the reference and NMOS mirrors' ratio across the window, the charge
+that the column and NMOS outputs take when their switches move, VR and VRST, and the comparator's
+offset. INT is integrated between switch events in steps of at most 5 ns, and the comparator decides at each falling edge of
+CLK in the count. Each table comes from the sweep bench's block runs at one corner, which simulate the
+extracted core and the schematic blocks in ngspice and write ``column_params.txt`` into the bench's
+run folder (``build/signoff/column_tally/spec/sweep/CORNER/``). Pass that file with
+``+column_params=PATH`` to simulate at that corner; without it the model uses the tables of
+tt_27C_1v20 typed into ``rtl/column_model.sv``. A missing or garbled file stops the simulation.
+
+Three parameters of each instance model a column of an array against the others:
+
+===============  =======  ====================================================================
+Parameter        Default  Effect
+===============  =======  ====================================================================
+GAIN_ERROR       0.0      relative error of the column mirror's ratio (0.02 raises COUNT(16)
+                          by about one count)
+OFFSET           0.0      comparator offset in V, added to its threshold above VR, so a
+                          positive value lowers every count
+UNIT_SCALE       1.0      scale of this column's unit current against IREF; it cancels in the
+                          count except through the integrator window
+===============  =======  ====================================================================
+
+The ratio sigma over mean before trim (1.4%, ratio bench) and the comparator offset are the spreads
+to draw GAIN_ERROR and OFFSET from for an array. The sweep bench trims the model at every corner with
+the production trim and gives its INL; at tt_27C_1v20 it also converts the transistors at their trim
+code and compares the counts.
+
 Characteristics
 ---------------
 
-Figures from the CI run of ``.ci/run`` on commit 25443ab (``signoff run
-signoff/column_tally.toml``), at the corners named; the last column names the bench. Every bench
-simulates the drawn core as extracted (``make extracted``) and the other blocks as schematics, and
-whole-column figures come from the transistors. The specification's limit stands beside each; a row
-not met is listed in ``signoff/pending``.
+Figures from the CI run of ``.ci/run`` on commit e332caa (``signoff run
+signoff/column_tally.toml``), at the corners named. The source column says where each comes from:
+the transistors (the drawn core as extracted, the other blocks as schematics, and whole-column runs
+with tally_ctrl in Icarus), the real-number model with its parameters from the same corner's block
+runs, or the logic alone. The specification's limit stands beside each; a row not met is listed in
+``signoff/pending``.
 
-====================================  ========================  =====================  ==============  ==========
-Characteristic                        Condition                 Value                  Limit           Bench
-====================================  ========================  =====================  ==============  ==========
-Conversion time                       10 MHz clock              12.8 us (128 cycles)   --              --
-Power-up wait after RST_N             10 MHz clock              8 us (80 cycles)       --              --
-Counts per active cell                trimmed                   4                      --              conversion
-MAC errors                            each of five corners      0 in 4 VALID frames    0               conversion
-COUNT at 0 cells                      ff_70C_1v32               1                      at most 1       conversion
-VDDA power, 16 cells                  tt_27C_1v20               12.2 uW                at most 16 uW   conversion
-Energy per conversion                 tt_27C_1v20               156.1 pJ               80 pJ, stretch  conversion
-INL after trim, endpoint fit          tt_27C_1v20, transistors  0.25 cell              at most 0.5     sweep
-Gain error after trim                 tt, 10 samples            at most 1.56%          at most 3%      trim
-Ratio sigma over mean, before trim    tt, 30 samples            1.39%                  at most 2%      ratio
-Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.98% (ff)     at most 2%      drift
-Settling, 8 to 9 cells, 1%            ss_0C_1v08                126.5 ns               at most 200 ns  settle
-Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          130.2 ns               at most 200 ns  settle
-Least phase margin                    five corners              65.6 deg (ff, RWLH)    at least 45     stability
-Mirror knee above window top          105 nA, code 15, +3 sig.  5.9 mV (ff, 1.08 V)    at least 0      compliance
-RWLH offset against RWLREF            tt, 30 samples            2.68 mV at most,       6 mV, 2 mV      rwlh_offset
+====================================  ========================  =====================  ==============  ===========  ==========
+Characteristic                        Condition                 Value                  Limit           Source       Bench
+====================================  ========================  =====================  ==============  ===========  ==========
+Conversion time                       10 MHz clock              12.8 us (128 cycles)   --              --           --
+Power-up wait after RST_N             10 MHz clock              8 us (80 cycles)       --              --           --
+Counts per active cell                trimmed                   4                      --              --           --
+MAC errors                            each of five corners      0 in 4 VALID frames    0               transistors  conversion
+COUNT at 0 cells                      ff_70C_1v32               1                      at most 1       transistors  conversion
+VDDA power, 16 cells                  tt_27C_1v20               12.2 uW                at most 16 uW   transistors  conversion
+Energy per conversion                 tt_27C_1v20               156.1 pJ               80 pJ, stretch  transistors  conversion
+INL after trim, endpoint fit          tt, ss, sf, fs            0.25 cell              at most 0.5     model        sweep
+INL after trim, endpoint fit          ff_70C_1v32               0 cell                 at most 0.5     model        sweep
+INL after trim, endpoint fit          tt_27C_1v20, code 11      0.25 cell              at most 0.5     transistors  sweep
+Model against transistors             tt_27C_1v20, 0-16 cells   at most 1 count        at most 1       both         sweep
+Gain error after trim                 tt, 10 samples            at most 1.56%          at most 3%      transistors  trim
+Ratio sigma over mean, before trim    tt, 30 samples            1.39%                  at most 2%      transistors  ratio
+Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.98% (ff)     at most 2%      transistors  drift
+Settling, 8 to 9 cells, 1%            ss_0C_1v08                126.5 ns               at most 200 ns  transistors  settle
+Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          130.2 ns               at most 200 ns  transistors  settle
+Least phase margin                    five corners              65.6 deg (ff, RWLH)    at least 45     transistors  stability
+Mirror knee above window top          105 nA, code 15, +3 sig.  5.9 mV (ff, 1.08 V)    at least 0      transistors  compliance
+RWLH offset against RWLREF            tt, 30 samples            2.68 mV at most,       6 mV, 2 mV      schematic    rwlh_offset
                                                                 1.01 mV one sigma
-Column mirror ratio, core alone       17 units, code 8          0.9959 to 1.0044       0.99 to 1.01    core_ratio
-====================================  ========================  =====================  ==============  ==========
+Column mirror ratio, core alone       17 units, code 8          0.9959 to 1.0044       0.99 to 1.01    extracted    core_ratio
+Logic bench and reset test            182 frames                0 failures in 99,037   0               logic        logic
+Setup slack of the routed logic       slow and fast, 5% derate  7.82 ns                at least 0      routed       flow
+Hold slack of the routed logic        slow and fast, 5% derate  0.103 ns               at least 0      routed       flow
+Router and DRC violations             routed logic              0                      0               routed       flow
+====================================  ========================  =====================  ==============  ===========  ==========
 
 The RWLH offset comes from rwl_bias alone, a schematic. The column mirror's ratio on the core alone
 comes from ``signoff run signoff/mirror_core.toml`` at tt_27C_1v20, ss_0C_1v08 and ff_70C_1v32.
 
-The trim code that the procedure picked at tt_27C_1v20 without mismatch is 11 (the sweep bench), and
-the ten mismatch samples of the trim bench picked codes 10 to 15. The DC ratio at code 8 sits 0.7 to
-1.5% below 1 at every corner (drift bench, 0.9877 at tt) because RBL lies below RBLR at 16 cells.
+The trim code that the procedure picked at tt_27C_1v20 without mismatch is 11, for the model and the
+transistors alike (sweep bench); the model picks 11 at ss, sf and fs and 13 at ff. The ten mismatch
+samples of the trim bench picked codes 10 to 15. The DC ratio at code 8 sits 0.7 to 1.5% below 1 at
+every corner (drift bench, 0.9877 at tt) because RBL lies below RBLR at 16 cells.
 
 Drawn core
 ----------
@@ -171,17 +221,30 @@ rest of the column as schematics with estimated wire loads.
 Curves
 ------
 
-.. figure:: conversion.png
-
-   INT and VR over the conversion bench at tt_27C_1v20 (schematic, before the core was drawn), from
-   the CI run on commit 514a539: the power-up wait, which brings INT from 0 V to VR while the weights are written, then
-   16 cells, no activation, 8 cells and no weight. Outside the integrate and count phases RST holds
-   INT at VRST.
+Every curve is drawn by ``make plots`` from the run folders of the CI run on commit e332caa.
 
 .. figure:: sweep.png
 
-   COUNT against active cells after trim at tt_27C_1v20 (schematic, transistors, before the core
-   was drawn), from the CI run on commit 514a539, with the line through COUNT(0) and COUNT(16). The
-   INL is 0.25 cell, one count at 3 cells; the CI run on commit 25443ab, on the extracted core, gives
-   the same INL at trim code 11. The other corners' linearity waits for the real-number model.
+   COUNT and its distance from the line through COUNT(0) and COUNT(16) against active cells after
+   trim: the model at each corner at its own trim code, and the transistors at tt_27C_1v20 (points).
 
+.. figure:: settling.png
+
+   The column current after the ninth row switches on, ss_0C_1v08, transistors, with the 1% band
+   about its final value.
+
+.. figure:: ratio_histogram.png
+
+   The column-to-reference ratio at code 8 before trim over 30 mismatch samples, tt_27C_1v20,
+   transistors.
+
+.. figure:: drift.png
+
+   The trimmed ratio at the four ends of temperature and supply against its value at 27 C and
+   1.20 V, at each corner's trim code, transistors.
+
+.. figure:: conversion.png
+
+   INT and VR over the conversion bench at tt_27C_1v20, transistors: the power-up wait, which brings
+   INT from 0 V to VR while the weights are written, then 16 cells, no activation, 8 cells and no
+   weight. Outside the integrate and count phases RST holds INT at VRST.

@@ -391,3 +391,28 @@ Loop margins on an extracted core
    2.6 degrees between 30 and 80 degrees, except the NMOS loop at four units, which reads 3.4 to 4.6
    degrees lower, because its loop gain has a third pole that the two-pole conversion charges against
    the margin.
+
+Model and logic
+---------------
+
+A static model read high
+   The first model took the column and NMOS currents from DC block runs alone and read one to two
+   counts above the transistors at tt_27C_1v20 (model_error_counts 2). Two switch events carry charge
+   that a DC run cannot see: OUTP keeps the charge that it took along the integration ramp when CHG
+   opens, up to 5.2 unit-cycles at 16 cells, and OUTN takes about 0.8 unit-cycles from INT when DIS
+   closes, with the bias recovering after the rows switch off. The mirror block run now holds five
+   whole-frame events at 0, 4, 8, 12 and 16 cells, and the model adds the charge that they measure.
+   It then agrees with the transistors within one count, with six of the 17 counts one apart, so the
+   margin of model_agreement is thin.
+
+Logic bench decoded with the nominal ratio
+   The logic bench decoded each COUNT with the nominal ratio 0.92 + 0.01 c of its trim code and
+   failed four frames (16 cells at codes 0 and 15, 15 cells at code 15), because the column's gain at
+   tt_27C_1v20 is 3% below the nominal ratio (COUNT(16) is 62 at code 8 on the transistors and in the
+   model). The bench now reads the column's gain from its first frame, 16 cells at code 8, as the trim
+   does, and decodes every later frame with it.
+
+Unknown concatenations in Icarus
+   Icarus 13 returns 1 for ``$isunknown`` of a concatenation such as ``{chg, dis}`` whose bits are all
+   known, and ``$countones`` of an expression such as ``a & b`` can be wrong. The model and the benches
+   test each signal on its own and count the ones of a variable.

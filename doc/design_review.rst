@@ -319,3 +319,55 @@ of the column, and the project's own rules bench was run on its GDS. The table g
      - The saved deck of sample 9 runs through; every whole-column run of the CI run on commit 25443ab
        completed, and ``tests/test_generated.py`` checks the RST_N source.
 
+Review of the model, the logic and the datasheet
+------------------------------------------------
+
+The model, the logic bench and the flow were added, and the macro was tried as a new user would try
+it, from the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ``make conversion`` ran for minutes with no word beforehand and printed its counts inside one
+       summary line, the per-frame lines only in a log under ``build/``.
+     - minor
+     - The target says what it runs and how long it takes, and prints each frame's MAC, COUNT, VALID
+       and OVF.
+     - ``make conversion``.
+   * - M2
+     - ``make test`` hid the logic benches' own counts of checks.
+     - minor
+     - The tests report the RTL bench's and the model bench's summaries at the end of the run.
+     - ``make test``.
+   * - M3
+     - The plot script needed matplotlib, which nothing installed.
+     - minor
+     - ``make plots`` installs it and draws every curve from the last sign-off run.
+     - ``make plots``.
+   * - M4
+     - A model built from DC block runs alone read two counts above the transistors at tt_27C_1v20.
+     - serious
+     - The block run measures the charge of the frame's switch events, and the model adds it.
+     - model_agreement in CI (design notes).
+   * - M5
+     - RST_N resets the logic asynchronously and its release reaches the registers with no
+       synchronizer, so a release near a clock edge can leave registers on different edges.
+     - minor
+     - The datasheet asks for the release half a period before a rising edge, as for every input, and
+       the flow bounds RST_N's arrival.
+     - Not simulated; the flow's timing of RST_N.
+   * - M6
+     - The model's planted fault reruns the transistors' sweep at tt_27C_1v20, 26 core-minutes that the
+       CI budget of 120 cannot hold.
+     - minor
+     - pedestal_switch_off runs under ``signoff run --release``; it reads an INL of 1 cell at
+       ss_0C_1v08 (``signoff sim`` of the sweep bench on a patched copy).
+     - Listed under fault_model in ``signoff/pending``.
+

@@ -61,21 +61,46 @@ def conversion(target):
     save(figure, target, path)
 
 
+def sweep_counts(text, source_name):
+    """{code: {cells: COUNT}} of the lines 'SOURCE at code C: COUNT(N) = X' in a sweep log."""
+    found = {}
+    pattern = rf"(?m)^{source_name} at code (\d+): COUNT\((\d+)\) = (\d+)$"
+    for code, cells, count in re.findall(pattern, text):
+        found.setdefault(int(code), {})[int(cells)] = int(count)
+    return found
+
+
 def sweep(target):
-    """COUNT against active cells after trim, from the sweep bench's log at tt_27C_1v20."""
-    path = source("sweep", "tt_27C_1v20", "command.log")
-    found = re.findall(r"(?m)^COUNT\((\d+)\) = (\d+)$", path.read_text())
-    counts = {int(cells): int(count) for cells, count in found}
-    if sorted(counts) != list(range(17)):
-        raise SystemExit(f"{path} holds counts for {sorted(counts)} cells, not 0 to 16")
-    figure, axis = plt.subplots(figsize=(4, 3), dpi=100)
-    axis.plot(list(counts), list(counts.values()), "o", markersize=3, label="transistors")
-    axis.plot([0, 16], [counts[0], counts[16]], linewidth=0.6, label="endpoint line")
-    axis.set_xlabel("active cells")
-    axis.set_ylabel("COUNT")
-    axis.set_title("Sweep bench, tt_27C_1v20, extracted core", fontsize=9)
-    axis.legend(fontsize=7)
-    save(figure, target, path)
+    """COUNT and its distance from the endpoint line against active cells after trim: the model at every
+    corner, the transistors at tt_27C_1v20."""
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), dpi=100, sharex=True)
+    cells = list(range(17))
+    for corner in CORNERS:
+        path = source("sweep", corner, "command.log")
+        text = path.read_text()
+        trimmed = figures(text, "model_trim_code")
+        counts = sweep_counts(text, "model").get(int(trimmed[0]) if trimmed else -1, {})
+        if sorted(counts) != cells:
+            raise SystemExit(f"{path} holds no model counts at 0 to 16 cells at the model's trim code")
+        line = [(counts[16] - counts[0]) / 16 * n + counts[0] for n in cells]
+        top.plot(cells, [counts[n] for n in cells], "-", linewidth=0.8, label=f"model, {corner}")
+        bottom.plot(cells, [(counts[n] - line[n]) / ((counts[16] - counts[0]) / 16) for n in cells], "-",
+                    linewidth=0.8)
+        if corner == "tt_27C_1v20":
+            transistors = sweep_counts(text, "transistors")
+            if len(transistors) != 1:
+                raise SystemExit(f"{path} holds no transistor counts")
+            counts = next(iter(transistors.values()))
+            line = [(counts[16] - counts[0]) / 16 * n + counts[0] for n in cells]
+            top.plot(cells, [counts[n] for n in cells], "ko", markersize=3, label="transistors, tt_27C_1v20")
+            bottom.plot(cells, [(counts[n] - line[n]) / ((counts[16] - counts[0]) / 16) for n in cells], "ko",
+                        markersize=3)
+    top.set_ylabel("COUNT")
+    top.legend(fontsize=6)
+    top.set_title("Sweep bench after trim, extracted core", fontsize=9)
+    bottom.set_xlabel("active cells")
+    bottom.set_ylabel("INL (cells)")
+    save(figure, target, RUNS / "sweep")
 
 
 def settling(target):
