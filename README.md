@@ -76,8 +76,10 @@ pending_write_dropped by the logic bench (82 failures), and m2_finger_on_m1_side
 nmos_damping_left_out is no longer caught: on the extracted core the NMOS loop keeps 45.5 degrees at
 ss_0C_1v08 without its damping capacitor, because of the input's own wiring, so the fault is listed
 in `signoff/pending` (design notes). pedestal_switch_off, the fault that moves a figure of the model,
-runs only under `signoff run --release`, because it reruns the transistors' sweep at tt; on a patched
-copy the sweep bench at ss_0C_1v08 reads an INL of 1 cell, against 0.5. Each block's shortest bench at
+runs only under `signoff run --release`, because it reruns the transistors' sweep at tt. `signoff run
+signoff/column_tally.toml --release` on commit e332caa caught it by the inl row at every corner (0.74
+to 1 cell against 0.5), passed all 21 rows, and failed only on nmos_damping_left_out; it took 138
+core-minutes and 29 minutes of wall time. Each block's shortest bench at
 the crossings of the ranges is in `doc/crossings.rst`, from the schematic before the core was drawn.
 
 CPU time. The CI run took 6,584 s of user and 54 s of system time, 111 core-minutes against the
