@@ -5,7 +5,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import trim as trim_bench  # noqa: E402
 from column_tally import bench, linearity, model, runs, trim  # noqa: E402
 
 TRANSISTOR_CORNER = "tt_27C_1v20"
@@ -35,19 +34,20 @@ def model_sweep(environment, parameters):
     print(f"model trim code {result.code}, slope {result.slope}", flush=True)
     counts = read(result.code, ALL_CELLS)
     print_counts("model", result.code, counts)
-    return image, result.code, counts
+    return result.code, counts
 
 
-def transistor_sweep(environment):
-    """The whole column on transistors, trimmed, then converted at 0 to 16 cells in three runs."""
-    result = trim_bench.trimmed(environment)
-    print(f"transistor trim code {result.code}, slope {result.slope}", flush=True)
-    plans = {f"cells{group[0]:02d}to{group[-1]:02d}": runs.reading(result.code, group) for group in GROUPS}
+def transistor_sweep(environment, code):
+    """The whole column on transistors at the model's trim code, converted at 0 to 16 cells in three runs.
+
+    The transistors take the model's code rather than a trim of their own, which would cost two more
+    whole-column runs; the trim bench holds the transistors' own trim to the gain row."""
+    plans = {f"cells{group[0]:02d}to{group[-1]:02d}": runs.reading(code, group) for group in GROUPS}
     counts = {}
     for found in runs.run_all(environment, plans).values():
         counts.update(runs.counts(found))
-    print_counts("transistors", result.code, counts)
-    return result.code, counts
+    print_counts("transistors", code, counts)
+    return counts
 
 
 def main():
@@ -57,7 +57,7 @@ def main():
     # block runs and the model
     parameters, cpu = model.block_runs(environment)
     print(f"block runs: {cpu:.0f} s of CPU", flush=True)
-    image, model_code, model_counts = model_sweep(environment, environment.folder / "column_params.txt")
+    model_code, model_counts = model_sweep(environment, environment.folder / "column_params.txt")
     model_inl, model_where = linearity.endpoint_inl(model_counts)
     print(f"model: INL {model_inl:.4g} cells at code {model_code}, worst at {model_where} cells")
     print(f"model_trim_code = {model_code}")
@@ -66,15 +66,12 @@ def main():
         print(f"inl_cells = {model_inl:.4g}")
         return
 
-    # transistors beside the model at their own code
-    code, counts = transistor_sweep(environment)
+    # transistors beside the model at the model's code
+    counts = transistor_sweep(environment, model_code)
     transistor_inl, transistor_where = linearity.endpoint_inl(counts)
-    print(f"transistors: INL {transistor_inl:.4g} cells at code {code}, worst at {transistor_where} cells")
-    at_code = model.sweep(image, environment.folder / "column_params.txt", code, ALL_CELLS, environment.vdd)
-    print_counts("model", code, at_code)
-    error, where = model.model_error(at_code, counts)
-    print(f"model against transistors at code {code}: largest difference {error} counts at {where} cells")
-    print(f"transistor_trim_code = {code}")
+    print(f"transistors: INL {transistor_inl:.4g} cells at code {model_code}, worst at {transistor_where} cells")
+    error, where = model.model_error(model_counts, counts)
+    print(f"model against transistors at code {model_code}: largest difference {error} counts at {where} cells")
     print(f"inl_cells_transistors = {transistor_inl:.4g}")
     print(f"model_error_counts = {error}")
     print(f"inl_cells = {max(model_inl, transistor_inl):.4g}")
