@@ -151,7 +151,7 @@ code and compares the counts.
 Characteristics
 ---------------
 
-Figures from the CI run of ``.ci/run`` on commit e332caa (``signoff run
+Figures from the CI run of ``.ci/run`` on commit 7723d07 (``signoff run
 signoff/column_tally.toml``), at the corners named. The source column says where each comes from:
 the transistors (the drawn core as extracted, the other blocks as schematics, and whole-column runs
 with tally_ctrl in Icarus), the real-number model with its parameters from the same corner's block
@@ -191,8 +191,8 @@ Router and DRC violations             routed logic              0               
 The RWLH offset comes from rwl_bias alone, a schematic. The column mirror's ratio on the core alone
 comes from ``signoff run signoff/mirror_core.toml`` at tt_27C_1v20, ss_0C_1v08 and ff_70C_1v32.
 
-The trim code that the procedure picked at tt_27C_1v20 without mismatch is 11, for the model and the
-transistors alike (sweep bench); the model picks 11 at ss, sf and fs and 13 at ff. The ten mismatch
+The trim procedure on the model picks code 11 at tt, ss, sf and fs and 13 at ff (sweep bench), and
+the sweep converts the transistors at tt_27C_1v20 at the model's code. The ten mismatch
 samples of the trim bench picked codes 10 to 15. The DC ratio at code 8 sits 0.7 to 1.5% below 1 at
 every corner (drift bench, 0.9877 at tt) because RBL lies below RBLR at 16 cells.
 
@@ -221,7 +221,8 @@ rest of the column as schematics with estimated wire loads.
 Curves
 ------
 
-Every curve is drawn by ``make plots`` from the run folders of the CI run on commit e332caa.
+Every curve is drawn by ``make plots`` from the run folders of the CI run on commit e332caa, whose
+figures the run on commit 7723d07 repeats in every printed digit.
 
 .. figure:: sweep.png
 
