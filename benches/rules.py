@@ -6,6 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from column_tally import bench  # noqa: E402
+
 LAYERS = {
     "Activ": (1, 0),
     "pSD": (14, 0),
@@ -125,9 +129,4 @@ def main():
 
 
 if __name__ == "__main__":
-    # Fail with a one-line reason, since a file with nothing to judge must never read as zero violations
-    try:
-        main()
-    except ValueError as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    bench.run_main(main)

@@ -2,16 +2,14 @@
 
 import concurrent.futures
 import math
-import os
 import re
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, runs
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = 16
@@ -43,8 +41,6 @@ SEGMENT_FIRST_S = 12e-6
 SEGMENT_TOP = 12.5e-3
 SEGMENT_SHIFT = 0.25e-3
 SLOPE = 4 * IREF / CAPACITANCE
-FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
-                    r"no such vector|can't evaluate|undefined parameter|unable to open")
 MODEL_SOURCES = ("rtl/tally_ctrl.sv", "rtl/column_model.sv", "rtl/column_tally_model.sv",
                  "benches/model_sweep_tb.sv")
 FRAME_LINE = re.compile(r"^frame (\d+): cells (\d+) count (\d+) ovf (\d)$", re.M)
@@ -510,27 +506,11 @@ def read_parameters(path):
 
 # block runs
 
-def _clock(moment):
-    return time.strftime("%H:%M:%S", time.localtime(moment))
-
-
 def simulate(folder, name, text):
     """One ngspice run of a deck in the folder; returns its CPU time. Any error is raised."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    log = folder / f"{name}.log"
-    started = time.time()
-    print(f"block run {name}: start {_clock(started)}", flush=True)
-    with open(log, "w") as stream:
-        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
-    print(f"block run {name}: {time.time() - started:.0f} s, {cpu:.0f} s of CPU", flush=True)
-    code = os.waitstatus_to_exitcode(status)
-    errors = [line.strip() for line in log.read_text().splitlines() if FAILED.search(line)]
-    if code != 0 or errors:
-        raise ValueError(f"ngspice failed on {deck} (exit {code}): {'; '.join(errors[:2])}")
-    return cpu
+    return runs.ngspice(deck, folder / f"{name}.log", f"block run {name}")
 
 
 def block_runs(environment):

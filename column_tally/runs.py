@@ -11,8 +11,8 @@ from . import frames, measure, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open|no such vector|interrupted due to error")
+FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|no such vector|interrupted due to error|can't evaluate|undefined parameter")
 
 
 class Environment:
@@ -114,23 +114,33 @@ def _clock(moment):
     return time.strftime("%H:%M:%S", time.localtime(moment))
 
 
+def ngspice(path, log, label):
+    """Run one deck in its own folder, reporting its start, end and CPU time; returns the CPU seconds.
+
+    Any ngspice error is raised, so that no figure is read from a failed run."""
+    started = time.time()
+    print(f"{label}: start {_clock(started)}", flush=True)
+    with open(log, "w") as stream:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
+                                 stderr=subprocess.STDOUT)
+        # wait4 gives the CPU time of this child alone, while other runs go on beside it
+        _, status, usage = os.wait4(child.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"{label}: end {_clock(time.time())}, {time.time() - started:.0f} s, {cpu:.0f} s of CPU", flush=True)
+    code = os.waitstatus_to_exitcode(status)
+    errors = [line.strip() for line in log.read_text().splitlines() if FAILED.search(line)]
+    if code != 0 or errors:
+        raise ValueError(f"ngspice failed on {path} (exit {code}): {'; '.join(errors[:2])}; see {log.name}")
+    return cpu
+
+
 def run(environment, plan, name):
     """Run one plan and return each frame's count from its DIS pulse, checked against the pins where
     the run held them. Any ngspice error is raised, never read as a count."""
     folder = environment.folder / name
     path = deck(environment, plan, folder)
-    log = folder / "run.log"
-    started = time.time()
-    print(f"run {name}: {len(plan.frames)} frames, start {_clock(started)}", flush=True)
-    with open(log, "w") as stream:
-        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        # wait4 gives the CPU time of this child alone, while other runs go on beside it
-        _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
-    print(f"run {name}: end {_clock(time.time())}, {time.time() - started:.0f} s, "
-          f"{usage.ru_utime + usage.ru_stime:.0f} s of CPU", flush=True)
-    if child.returncode != 0 or FAILED.search(log.read_text()):
-        raise ValueError(f"ngspice failed in {folder}: see run.log")
+    print(f"run {name}: {len(plan.frames)} frames", flush=True)
+    ngspice(path, folder / "run.log", f"run {name}")
     table = measure.read_table(folder / "pins.txt")
     found = frames.dis_results(table, plan, environment.vdd_dig)
     held = range(len(plan.frames) - 1)

@@ -356,20 +356,21 @@ Wiring on the D node five times its estimate
 Every unit finger a device of its own
    Magic extracts each of the core's unit fingers as a device of its own, 104 devices where the
    schematic has 27, and the conversion bench's power-up wait and four frames took 308 s of one core at
-   tt_27C_1v20 against 268 s on the schematic. ``tools/layout/merge_fingers.py`` merges the fingers
+   tt_27C_1v20 against 268 s on the schematic (``signoff sim`` with one core, commit 453560c). ``tools/layout/merge_fingers.py`` merges the fingers
    that share their nets and size into one multi-finger device, summing their junction areas, and drops
    the dummies whose four terminals are one net, which leaves 42 MOS devices. The column's benches
    simulate that netlist (``make extracted``), and the same run takes 261 s with the same counts, power
-   and energy. Each merged device takes one mismatch draw for its whole area, as the schematic's do.
+   and energy (commit 25443ab). Each merged device takes one mismatch draw for its whole area, as the schematic's do.
 
 Damping left out no longer fails the row
    The planted fault nmos_damping_left_out removes the 20 um capacitor on the NMOS mirror's input.
    On the schematic the NMOS loop then read 1.9 degrees. On the extracted core the input's own wiring
    (152 fF, the reference row's drain track, both NMOS rows and the spine) leaves 45.5 degrees at
-   ss_0C_1v08 and 48.4 at tt, so spec:stability (at least 45) no longer catches it. The capacitor is
+   ss_0C_1v08 and 48.4 at tt (the faults check of the CI run on commit 25443ab), so spec:stability
+   (at least 45) no longer catches it. The capacitor is
    kept, because it brings the loop to 68 degrees against the project's 50 with wire loads. The fault
    stays planted and is listed in ``signoff/pending``; the fault nmos_damping_on_d_node, the same
-   capacitor on d_n, reads 21.4 degrees and is caught.
+   capacitor on d_n, reads 21.4 degrees in the same run and is caught.
 
 Trim codes higher on the extracted core
    On the extracted core the trim picks code 11 at tt_27C_1v20 where the schematic picked 10, and
@@ -387,8 +388,8 @@ Loop margins on an extracted core
    inputs through the core's ports only: it injects a test current at RBL and RBLR, reads i(OUTP),
    v(RBLR) over the input current and i(OUTN), fits each response with a rational function, and
    converts the damping of each loop's pole pair to the margin of the equivalent two-pole loop (for
-   the NMOS loop after dividing out the reference pair). On the schematic the two methods agree within
-   2.6 degrees between 30 and 80 degrees, except the NMOS loop at four units, which reads 3.4 to 4.6
+   the NMOS loop after dividing out the reference pair). On the schematic (``signoff sim`` of both
+   benches at tt, ss and ff) the two methods agree within 2.6 degrees between 30 and 80 degrees, except the NMOS loop at four units, which reads 3.4 to 4.6
    degrees lower, because its loop gain has a third pole that the two-pole conversion charges against
    the margin.
 
@@ -398,16 +399,17 @@ Model and logic
 A static model read high
    The first model took the column and NMOS currents from DC block runs alone and read one to two
    counts above the transistors at tt_27C_1v20 (model_error_counts 2). Two switch events carry charge
-   that a DC run cannot see: OUTP keeps the charge that it took along the integration ramp when CHG
+   that a DC run cannot see (``signoff sim`` of the sweep bench at tt_27C_1v20): OUTP keeps the charge that it took along the integration ramp when CHG
    opens, up to 5.2 unit-cycles at 16 cells, and OUTN takes about 0.8 unit-cycles from INT when DIS
    closes, with the bias recovering after the rows switch off. The mirror block run now holds five
    whole-frame events at 0, 4, 8, 12 and 16 cells, and the model adds the charge that they measure.
-   It then agrees with the transistors within one count, with six of the 17 counts one apart, so the
-   margin of model_agreement is thin.
+   It then agrees with the transistors within one count, with six of the 17 counts one apart (CI run on
+   commit 7723d07), so the margin of model_agreement is thin.
 
 Logic bench decoded with the nominal ratio
    The logic bench decoded each COUNT with the nominal ratio 0.92 + 0.01 c of its trim code and
-   failed four frames (16 cells at codes 0 and 15, 15 cells at code 15), because the column's gain at
+   failed four frames (16 cells at codes 0 and 15, 15 cells at code 15, ``benches/logic.py`` on the
+   model's first full tables), because the column's gain at
    tt_27C_1v20 is 3% below the nominal ratio (COUNT(16) is 62 at code 8 on the transistors and in the
    model). The bench now reads the column's gain from its first frame, 16 cells at code 8, as the trim
    does, and decodes every later frame with it.

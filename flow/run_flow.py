@@ -12,6 +12,10 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from column_tally import bench  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 FLOW_DIR = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
@@ -235,11 +239,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except FlowError as error:
-        print(f"flow: FAILED: {error}", file=sys.stderr)
-        sys.exit(1)
-    except Exception as error:
-        print(f"flow: FAILED: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, (FlowError,))
