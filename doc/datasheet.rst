@@ -151,7 +151,7 @@ code and compares the counts.
 Characteristics
 ---------------
 
-Figures from the CI run of ``.ci/run`` on commit 7723d07 (``signoff run
+Figures from the CI run of ``.ci/run`` on commit 110e38e (``signoff run
 signoff/column_tally.toml``), at the corners named. The source column says where each comes from:
 the transistors (the drawn core as extracted, the other blocks as schematics, and whole-column runs
 with tally_ctrl in Icarus), the real-number model with its parameters from the same corner's block
@@ -222,7 +222,7 @@ Curves
 ------
 
 Every curve is drawn by ``make plots`` from the run folders of the CI run on commit e332caa, whose
-figures the run on commit 7723d07 repeats in every printed digit.
+figures the run on commit 110e38e repeats in every printed digit.
 
 .. figure:: sweep.png
 

@@ -31,8 +31,8 @@ IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL-
 
 ## Results
 
-Every figure comes from the CI run of `.ci/run` on a clean clone of commit 7723d07 with an empty HOME;
-the runs on commits e332caa and edc2338 gave the same figures in every printed digit.
+Every figure comes from the CI run of `.ci/run` on a clean clone of commit 110e38e with an empty HOME;
+the runs on commits e332caa, edc2338 and 7723d07 gave the same figures in every printed digit.
 The drawn core, mirror_core, is simulated in every bench as Magic extracts it (with its parallel
 fingers merged), and the other blocks are schematics with estimated wire loads. Each figure says
 whether it comes from the transistors (extracted core and schematics, with tally_ctrl in Icarus for
@@ -83,18 +83,18 @@ to 1 cell against 0.5), passed all 21 rows, and failed only on nmos_damping_left
 core-minutes and 29 minutes of wall time. Each block's shortest bench at
 the crossings of the ranges is in `doc/crossings.rst`, from the schematic before the core was drawn.
 
-CPU time. The CI run on 7723d07 took 7,016 s of user and 58 s of system time, 118 core-minutes
-against the budget of 120, and 17.1 minutes of wall time on 8 cores. The same runs do not always take
-the same CPU on this machine: the run on e332caa, whose sweep still trimmed the transistors, took 111
-core-minutes, and the one on edc2338 120, so the budget is met with little to spare. Of the run on
-7723d07, the trim bench over 10 samples took 2,889 s of ngspice CPU, the sweep bench 1,943 s (its block
-runs about 63 s a corner, the model's own sweep under a second), and the flow about 180 s. A frame
-costs what its counting cycles cost: the conversion bench's power-up wait and four frames took 261 s
-of one core at tt_27C_1v20 (57 s a frame, `signoff sim` with one core, on commit 25443ab), and the
-sweep's run of 16 to 11 cells, 6.3 frames of long counts, took 590 s (94 s a frame). The 60 s budget
-is therefore met on the conversion bench's mix of frames and missed by frames that count 40 or more.
-The longest serial chain, the sweep's block runs, model and run of 16 to 11 cells, took 12 minutes of
-wall time.
+CPU time. The CI run on 110e38e took 6,419 s of user and 54 s of system time, 108 core-minutes
+against the budget of 120, and 15.9 minutes of wall time on 8 cores. The same runs do not always take
+the same CPU on this machine: the runs on e332caa (whose sweep still trimmed the transistors),
+edc2338 and 7723d07 took 111, 120 and 118 core-minutes, so the budget is met with little to spare. Of
+the run on 110e38e, the trim bench over 10 samples took 2,582 s of ngspice CPU, the sweep bench 1,491 s
+(its block runs about 60 s a corner, the model's own sweep under a second), and the flow about 180 s. A
+frame costs what its counting cycles cost: the conversion bench's power-up wait and four frames took
+261 s of one core at tt_27C_1v20 (57 s a frame, `signoff sim` with one core, on commit 25443ab), and
+the sweep's run of 16 to 11 cells, 6.3 frames of long counts, took 527 s (84 s a frame). The 60 s
+budget is therefore met on the conversion bench's mix of frames and missed by frames that count 40 or
+more. The longest serial chain, the sweep's block runs, model and run of 16 to 11 cells, took 11
+minutes of wall time.
 
 ## Tools
 
