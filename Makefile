@@ -60,8 +60,9 @@ flow:
 sizing:
 	$(PYTHON) tools/sizing/gmid_tables.py
 
-# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
-crossings: rtl
+# each block's shortest bench, and the whole column's power-up and first frame, at the crossings of
+# the ranges, outside CI, two runs at a time; writes doc/crossings.rst
+crossings: rtl extracted
 	$(PYTHON) tools/crossings/run.py
 
 signoff: rtl extracted

@@ -1,8 +1,8 @@
 * whole-column bench circuit
 
-.param vdd=1.2 vdd_dig=1.2
-
 * supplies
+* The including deck sets vdd and vdd_dig after this file, at its corner's levels, and checks them in
+* its record.
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd_dig}
 
@@ -42,12 +42,37 @@ cl_valid valid 0 10f
 cl_ovf ovf 0 10f
 cl_busy busy 0 10f
 
+* power-up state of the cells
+* Start every cell's latch cleared. The run starts from an operating point at full supply, where each
+* latch balances at its metastable point, and the 16 identical cells then fell together in the reset's
+* first 2 ns. At ss, 0 C and 1.2 V that fall met the reset edge, and Newton failed at every retry. Left
+* free, the cells fell to Q low at tt and ss, and the pattern is written in the power-up wait.
+.ic
++ v(xdut.xcol.xcell0.q)=0 v(xdut.xcol.xcell0.qb)={vdd_dig}
++ v(xdut.xcol.xcell1.q)=0 v(xdut.xcol.xcell1.qb)={vdd_dig}
++ v(xdut.xcol.xcell2.q)=0 v(xdut.xcol.xcell2.qb)={vdd_dig}
++ v(xdut.xcol.xcell3.q)=0 v(xdut.xcol.xcell3.qb)={vdd_dig}
++ v(xdut.xcol.xcell4.q)=0 v(xdut.xcol.xcell4.qb)={vdd_dig}
++ v(xdut.xcol.xcell5.q)=0 v(xdut.xcol.xcell5.qb)={vdd_dig}
++ v(xdut.xcol.xcell6.q)=0 v(xdut.xcol.xcell6.qb)={vdd_dig}
++ v(xdut.xcol.xcell7.q)=0 v(xdut.xcol.xcell7.qb)={vdd_dig}
++ v(xdut.xcol.xcell8.q)=0 v(xdut.xcol.xcell8.qb)={vdd_dig}
++ v(xdut.xcol.xcell9.q)=0 v(xdut.xcol.xcell9.qb)={vdd_dig}
++ v(xdut.xcol.xcell10.q)=0 v(xdut.xcol.xcell10.qb)={vdd_dig}
++ v(xdut.xcol.xcell11.q)=0 v(xdut.xcol.xcell11.qb)={vdd_dig}
++ v(xdut.xcol.xcell12.q)=0 v(xdut.xcol.xcell12.qb)={vdd_dig}
++ v(xdut.xcol.xcell13.q)=0 v(xdut.xcol.xcell13.qb)={vdd_dig}
++ v(xdut.xcol.xcell14.q)=0 v(xdut.xcol.xcell14.qb)={vdd_dig}
++ v(xdut.xcol.xcell15.q)=0 v(xdut.xcol.xcell15.qb)={vdd_dig}
+
 * gear integration: with the default trapezoidal rule the slow corner stops on "timestep too small" at a
 * clock edge. A shunt of 1 TOhm on every node, as in the ratio bench, lets mismatch samples pass the first
 * clock edge, and moves no current by more than about 1 pA. Mismatch samples of the trim bench stopped
 * just after the first clock edge on "trouble with node iref" or "xbias.rd", the replica's nodes, at every
 * retry down to 6e-20 s. They run through with gmin at 1e-15 in place of 1e-12, which is also closer to
-* the nA currents of the column, and with a shunt of 1 aF on every node, far below any wire load;
-* itl4=200 passes the nominal deck's first clock edge, which stopped at any itl4 up to 100.
-.option method=gear rshunt=1e12 itl4=200 cshunt=1e-18 gmin=1e-15
+* the nA currents of the column, and with a shunt capacitor on every node, far below any wire load;
+* itl4=200 passes the nominal deck's first clock edge, which stopped at any itl4 up to 100. The shunt is
+* 10 aF: with 1 aF, runs at fs_0C_1v08 and at ss with 1.32 V stopped a few ns into a comparator
+* decision, where every retry down to 6e-20 s failed, and both run through with 10 aF.
+.option method=gear rshunt=1e12 itl4=200 cshunt=1e-17 gmin=1e-15
 .tran 50n {t_stop} 0 50n

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from column_tally import bench, frames, measure, stimulus  # noqa: E402
+from column_tally import bench, frames, measure, runs, stimulus  # noqa: E402
 
 PLAN = Path(__file__).resolve().parents[1] / "tests" / "cases" / "conversion_frames.toml"
 FULL = 0xFFFF
@@ -27,6 +27,13 @@ def figures(table, plan, vdd):
     if not no_activation or not no_weight:
         raise ValueError("the plan needs a frame with all weights 1 and no activation, and one with all activations and no weight")
     values["count_zero"] = max(result.count for result in no_activation + no_weight)
+    residues = []
+    for result in no_activation + no_weight:
+        residue = frames.residue(table, plan, result.index)
+        frames.check_residue(residue, result)
+        residues.append(residue)
+        lines.append(f"frame {result.index}: residue {residue:.3f} counts")
+    values["count_zero_residue"] = max(residues)
 
     full = [result for result in found if result.mac == 16 and plan.frames[result.index].act == FULL]
     if not full:
@@ -44,7 +51,9 @@ def figures(table, plan, vdd):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.2
     print(f"frames of {PLAN.name}")
-    values, lines = figures(bench.read_run_table("conversion.txt"), stimulus.load(PLAN), vdd)
+    table = bench.read_run_table("conversion.txt")
+    runs.check_supplies(table, vdd, float(os.environ.get("SIGNOFF_VDD_DIG") or vdd))
+    values, lines = figures(table, stimulus.load(PLAN), vdd)
     for line in lines:
         print(line)
     for name, value in values.items():

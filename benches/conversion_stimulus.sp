@@ -10,9 +10,9 @@ vs_waddr1 s_waddr1 0 pwl(0n 0 500n 0 500.2n {vdd_dig} 700n {vdd_dig} 700.2n 0 90
 vs_waddr2 s_waddr2 0 pwl(0n 0 700n 0 700.2n {vdd_dig} 1100n {vdd_dig} 1100.2n 0 1500n 0 1500.2n {vdd_dig} 34300n {vdd_dig} 34300.2n 0 34700n 0 34700.2n {vdd_dig} 35100n {vdd_dig} 35100.2n 0 35500n 0 35500.2n {vdd_dig})
 vs_waddr3 s_waddr3 0 pwl(0n 0 1100n 0 1100.2n {vdd_dig} 34300n {vdd_dig} 34300.2n 0 35100n 0 35100.2n {vdd_dig})
 vs_trim0 s_trim0 0 0
-vs_trim1 s_trim1 0 0
-vs_trim2 s_trim2 0 0
-vs_trim3 s_trim3 0 {vdd_dig}
+vs_trim1 s_trim1 0 {vdd_dig}
+vs_trim2 s_trim2 0 {vdd_dig}
+vs_trim3 s_trim3 0 0
 vs_act0 s_act0 0 pwl(0n 0 8200n 0 8200.2n {vdd_dig} 21000n {vdd_dig} 21000.2n 0 33800n 0 33800.2n {vdd_dig})
 vs_act1 s_act1 0 pwl(0n 0 8200n 0 8200.2n {vdd_dig} 21000n {vdd_dig} 21000.2n 0 33800n 0 33800.2n {vdd_dig})
 vs_act2 s_act2 0 pwl(0n 0 8200n 0 8200.2n {vdd_dig} 21000n {vdd_dig} 21000.2n 0 33800n 0 33800.2n {vdd_dig})

@@ -14,11 +14,11 @@ SOURCES = [ROOT / "rtl" / "tally_ctrl.sv", ROOT / "rtl" / "column_model.sv", ROO
 IMAGE = "tb_column_tally.vvp"
 LOG = "tb_column_tally.log"
 
-# The bench checks 181 frames and about 98,000 conditions, so a run that checks far fewer stopped early.
-MIN_FRAMES = 150
-MIN_CHECKS = 50000
+# The bench checks 347 frames and about 185,000 conditions, so a run that checks far fewer stopped early.
+MIN_FRAMES = 300
+MIN_CHECKS = 150000
 
-# Stop a hung simulator after 10 minutes. The bench ends itself by its cycle count in about 5 s.
+# Stop a hung simulator after 10 minutes. The bench ends itself by its cycle count in about 13 s.
 GUARD_SECONDS = 600
 
 SUMMARY = ("frames", "checks", "failures")
@@ -93,9 +93,9 @@ def main():
     step("iverilog", ["iverilog", "-g2012", "-o", IMAGE] + [str(path) for path in SOURCES], folder, "iverilog.log")
     text = step("vvp", ["vvp", "-n", IMAGE], folder, LOG)
 
-    # show what the bench reports, except its line for each frame
+    # show what the bench reports, except its line for each frame and burst
     for line in text.split("\n"):
-        if line and not re.match(r"frame \d+:|(frames|checks|failures) = ", line):
+        if line and not re.match(r"frame \d+:|burst from cycle \d+,|(frames|checks|failures) = ", line):
             print(line)
     figures = judge(summary(text))
     print(f"log of every frame in {folder / LOG}")

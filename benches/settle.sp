@@ -166,7 +166,9 @@ cw_vdmp vdmp 0 10f
 cw_vbp vbp 0 6f
 cw_vbn vbn 0 6f
 
-.tran 0.2n 3u
+* Limit the step to 2 ns rather than the 0.2 ns that ngspice takes by default from this tstep: the
+* settling spans about 100 ns, and the finer step gave the same figure to 0.1 ns for 13 times the CPU.
+.tran 0.2n 3u 0 2n
 
 .control
 set num_threads=1

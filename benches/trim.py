@@ -22,14 +22,18 @@ def trimmed(environment):
     return result
 
 
+def figures(result):
+    """The trim bench's figures, with the slope read at code 8 as the gain that production starts from."""
+    start = trim.start_reading(result)
+    return {"slope_code8": start.slope, "gain_code8": start.slope / trim.IDEAL_SLOPE, "code": result.code,
+            "slope_counts": result.slope, "readings": len(result.readings), "gain_error_pct": result.gain_error_pct}
+
+
 def main():
     environment = runs.Environment()
     print(f"trim at {environment.corner}" + f", sample {environment.seed}" * bool(environment.seed))
-    result = trimmed(environment)
-    print(f"code = {result.code}")
-    print(f"slope_counts = {result.slope}")
-    print(f"readings = {len(result.readings)}")
-    print(f"gain_error_pct = {result.gain_error_pct:.4g}")
+    for name, value in figures(trimmed(environment)).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -26,14 +26,14 @@ xm1_ref_a3 RBLR VBP m1_ref3 VDDA sg13_lv_pmos w=4.25u l=3.4u
 xm1_ref_b3 m1_ref3 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
 xm1_ref_a4 RBLR VBP m1_ref4 VDDA sg13_lv_pmos w=4.25u l=3.4u
 xm1_ref_b4 m1_ref4 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
-xm2_ref_a1 nin VBP m2_ref1 VDDA sg13_lv_pmos w=4.25u l=3.4u $ M2, ratio 1
-xm2_ref_b1 m2_ref1 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
-xm2_ref_a2 nin VBP m2_ref2 VDDA sg13_lv_pmos w=4.25u l=3.4u
-xm2_ref_b2 m2_ref2 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
-xm2_ref_a3 nin VBP m2_ref3 VDDA sg13_lv_pmos w=4.25u l=3.4u
-xm2_ref_b3 m2_ref3 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
-xm2_ref_a4 nin VBP m2_ref4 VDDA sg13_lv_pmos w=4.25u l=3.4u
-xm2_ref_b4 m2_ref4 VBP d_ref VDDA sg13_lv_pmos w=4.25u l=3.4u
+xm2_ref_a1 nin VBP m2_ref1 VDDA sg13_lv_pmos w=4.065u l=3.4u $ M2 at 0.957 of M1, so the count's slope at code 8 sits at the trim's centre
+xm2_ref_b1 m2_ref1 VBP d_ref VDDA sg13_lv_pmos w=4.065u l=3.4u
+xm2_ref_a2 nin VBP m2_ref2 VDDA sg13_lv_pmos w=4.065u l=3.4u
+xm2_ref_b2 m2_ref2 VBP d_ref VDDA sg13_lv_pmos w=4.065u l=3.4u
+xm2_ref_a3 nin VBP m2_ref3 VDDA sg13_lv_pmos w=4.065u l=3.4u
+xm2_ref_b3 m2_ref3 VBP d_ref VDDA sg13_lv_pmos w=4.065u l=3.4u
+xm2_ref_a4 nin VBP m2_ref4 VDDA sg13_lv_pmos w=4.065u l=3.4u
+xm2_ref_b4 m2_ref4 VBP d_ref VDDA sg13_lv_pmos w=4.065u l=3.4u
 
 * NMOS mirror, each side two stacks of three 10u gates in series
 xmf_n d_n nin VSS VSS sg13_lv_nmos w=0.6u l=10u $ W/L 0.06 lifts the input near mid-window, so M1n and M2n see alike V_DS

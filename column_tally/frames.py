@@ -91,3 +91,54 @@ def frame_window(plan, index):
     """Start and end of a frame's 128 periods, in seconds, a quarter period before its edges."""
     start = stimulus.edge_ns(plan.frame_edge(index)) - stimulus.WINDOW_BEFORE_EDGE_NS
     return start * 1e-9, (start + stimulus.PERIOD_NS * stimulus.FRAME_CYCLES) * 1e-9
+
+
+# The comparator decides at each falling edge of the count, half a period after the rising edge that
+# the counter counts on, so a crossing just after the pedestal's fourth decision reads a residue of 0.
+DECISION_PHASE = 0.5
+# The comparator reads INT as it stands 1.9 to 2.9 ns after the falling edge of CLK, about 0.024 count.
+# Copies of the comparator behind the macro's clock gate, each with INT falling through VR at the
+# count's slope 1 ns later than the last, read a crossing 1.9 ns after an edge as already below and one
+# 2.9 ns after it as above, at tt_27C_1v20 and at ff_70C_1v32.
+DECISION_DELAY = 2.4e-9
+# Accept a residue this far outside the count it should give, because the comparator's kickback moves
+# INT against VR by about 0.2 mV, 0.04 count, for a few ns after each decision edge.
+AGREEMENT_COUNTS = 0.05
+
+
+def residue(table, plan, index, delay=DECISION_DELAY):
+    """The count that a frame's discharge represents, to a fraction of a count, less the pedestal.
+
+    INT falls through VR x periods after the count's start edge (cycle 32). The comparator samples INT
+    at the falling edges x = 0.5, 1.5, ... (each late by delay seconds) and the counter adds one for
+    each sample above VR, so the counter reads the integer part of x + 0.5 less the delay, and the
+    residue is that value less the pedestal's 4. Its integer part is COUNT before the floor at 0."""
+    time, integrator, reference = measure.need(table, "time", "int", "vr")
+    time, integrator, reference = (np.asarray(values, float) for values in (time, integrator, reference))
+    if len(time) < 2 or len(integrator) != len(time) or len(reference) != len(time):
+        raise ValueError("INT and VR need two or more samples, one for each time")
+    if not (np.all(np.isfinite(integrator)) and np.all(np.isfinite(reference))) or np.any(np.diff(time) <= 0):
+        raise ValueError("INT and VR need finite values at rising times")
+    period = stimulus.PERIOD_NS * 1e-9
+    begin = stimulus.edge_ns(plan.frame_edge(index) + COUNT_FIRST) * 1e-9
+    end = _result_time(plan, index)
+    if not (time[0] <= begin and end <= time[-1]):
+        raise ValueError(f"frame {index}: the record does not hold its count phase")
+    above = integrator - reference
+    if np.interp(begin, time, above) <= 0:
+        raise ValueError(f"frame {index}: INT is not above VR at the count's start edge")
+    falls = edges.crossings(time, above, 0.0, rising=False)
+    falls = falls[(falls > begin) & (falls < end)]
+    if not len(falls):
+        raise ValueError(f"frame {index}: INT never falls through VR in its count")
+    return float((falls[0] - delay - begin) / period + DECISION_PHASE - PEDESTAL)
+
+
+def check_residue(value, result):
+    """Raise unless a residue's integer part, floored at 0, is the frame's COUNT, or the residue lies
+    within AGREEMENT_COUNTS of the count's bounds."""
+    if result.ovf:
+        raise ValueError(f"frame {result.index} overflowed, so it has no residue")
+    low, high = (result.count, result.count + 1) if result.count else (-np.inf, 1)
+    if not low - AGREEMENT_COUNTS <= value < high + AGREEMENT_COUNTS:
+        raise ValueError(f"frame {result.index}: the residue {value:.3f} disagrees with COUNT {result.count}")

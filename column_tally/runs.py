@@ -71,11 +71,18 @@ def _read(path, what):
         raise ValueError(f"cannot read the {what} {path}: {error}") from None
 
 
-def deck(environment, plan, folder):
+def supply_lines(environment):
+    """The corner's supplies, as the last .param of a deck, so that they override the bench's own."""
+    return ["* corner supplies, last so that they hold",
+            f".param vdd={environment.vdd:g} vdd_dig={environment.vdd_dig:g}"]
+
+
+def deck(environment, plan, folder, through_result=False):
     """A conversion deck for one plan, written into its own folder.
 
-    The run stops once the last frame's DIS has fallen, since its count is then held, and saves only
-    DIS and the result pins."""
+    The run stops once the last frame's DIS has fallen, since its count is then held, or with
+    through_result after the last frame's cycle 127. It saves only DIS, the supplies and the result
+    pins."""
     folder.mkdir(parents=True, exist_ok=True)
     macro = macro_text(folder)
     bench = (ROOT / "benches" / "column_bench.sp").read_text()
@@ -84,6 +91,7 @@ def deck(environment, plan, folder):
                         "the macro and column netlists": macro, "column_bench.sp": bench})
     last_count = stimulus.edge_ns(plan.frame_edge(len(plan.frames) - 1) + frames.COUNT_FIRST) + stimulus.PERIOD_NS / 2
     pins = [f"count{bit}" for bit in range(frames.BITS)] + ["valid", "ovf"]
+    stop = "" if through_result else f"stop when time > {last_count:g}n when v(xdut.dis) < {environment.vdd_dig / 2:g}"
     lines = ["column-tally conversion run",
              f".include {environment.header}",
              f".include {environment.netlist}",
@@ -94,15 +102,18 @@ def deck(environment, plan, folder):
              *stimulus.pin_drivers(),
              "* power-up with the integrator discharged",
              ".ic v(xdut.xcol.int)=0",
+             *supply_lines(environment),
              ".control",
              "set num_threads=1",
-             "save " + " ".join(f"v({pin})" for pin in pins) + " v(xdut.dis)",
-             f"stop when time > {last_count:g}n when v(xdut.dis) < {environment.vdd_dig / 2:g}",
+             "save " + " ".join(f"v({pin})" for pin in pins) + " v(xdut.dis) v(vdda) v(vdd)",
+             *[stop] * bool(stop),
              "run",
              "set wr_singlescale",
              "set wr_vecnames",
              "let dis = v(xdut.dis)",
-             "wrdata pins.txt " + " ".join(pins) + " dis",
+             "let supply_analog = v(vdda)",
+             "let supply_logic = v(vdd)",
+             "wrdata pins.txt " + " ".join(pins) + " dis supply_analog supply_logic",
              ".endc",
              ".end"]
     path = folder / "run.sp"
@@ -134,16 +145,27 @@ def ngspice(path, log, label):
     return cpu
 
 
-def run(environment, plan, name):
+def check_supplies(table, vdd, vdd_dig, tolerance=1e-3):
+    """Raise unless the recorded VDDA (supply_analog) and VDD (supply_logic) held the corner's levels."""
+    for name, level, what in (("supply_analog", vdd, "VDDA"), ("supply_logic", vdd_dig, "VDD")):
+        (values,) = measure.need(table, name)
+        worst = max(values, key=lambda value: abs(value - level))
+        if abs(worst - level) > tolerance:
+            raise ValueError(f"the run held {what} at {worst:.4f} V, not the corner's {level:g} V")
+
+
+def run(environment, plan, name, through_result=False):
     """Run one plan and return each frame's count from its DIS pulse, checked against the pins where
-    the run held them. Any ngspice error is raised, never read as a count."""
+    the run held them. Any ngspice error, or a supply other than the corner's, is raised, never read as
+    a count."""
     folder = environment.folder / name
-    path = deck(environment, plan, folder)
+    path = deck(environment, plan, folder, through_result)
     print(f"run {name}: {len(plan.frames)} frames", flush=True)
     ngspice(path, folder / "run.log", f"run {name}")
     table = measure.read_table(folder / "pins.txt")
+    check_supplies(table, environment.vdd, environment.vdd_dig)
     found = frames.dis_results(table, plan, environment.vdd_dig)
-    held = range(len(plan.frames) - 1)
+    held = range(len(plan.frames) if through_result else len(plan.frames) - 1)
     for pin, pulse in zip(frames.results(table, plan, environment.vdd_dig, held), found):
         if (pin.valid, pin.count, pin.ovf) != (1, pulse.count, pulse.ovf):
             raise ValueError(f"run {name}, frame {pin.index}: the pins read VALID {pin.valid}, COUNT {pin.count}, "

@@ -95,6 +95,14 @@ def best(samples):
     return min(samples, key=lambda s: (abs(s.slope - IDEAL_SLOPE), s.slope > IDEAL_SLOPE, s.code))
 
 
+def start_reading(result: TrimResult) -> Sample:
+    """The one reading at code 8, where production starts, whose slope over 64 is the untrimmed gain."""
+    start = [reading for reading in result.readings if reading.code == CODE_START]
+    if len(start) != 1:
+        raise ValueError(f"the trim holds {len(start)} readings at code {CODE_START}, not one")
+    return start[0]
+
+
 def trim(read: Callable[[int, Tuple[int, ...]], Reading]) -> TrimResult:
     """Set the trim code from at most three readings.
 

@@ -13,17 +13,28 @@ Hold START high and the macro converts frame after frame. At cycle 0 it samples 
 raises the read wordline of every active row. Each active cell that stores a 1 sinks one unit
 current, a copy of IREF, from the bitline. The column mirror holds the bitline and copies the
 bitline current plus one pedestal unit onto the 8 pF integrator for exactly 16 cycles. From cycle
-32 the NMOS mirror discharges the integrator with four unit currents while the counter runs, and the
+32 the NMOS mirror discharges the integrator with 0.967 of the reference's four unit currents, which
+makes up for the charge that the column output keeps, while the counter runs, and the
 comparator stops the count at the first decision below VR, after which INT is held at VRST, a
 buffer of VR, until the next integration. At cycle 127 COUNT and VALID update.
 COUNT is the count less the pedestal's 4, floored at 0.
 
 After RST_N rises the macro waits 80 cycles with BUSY high and START ignored, while RST holds INT
-at VRST, so even from 0 V INT reaches VR before the first frame (8.6 us at ss_0C_1v08). Writes are
-applied in this wait, one row every two cycles, so a pattern written from the first cycle after
-reset is in place for the first frame, which is VALID. A write that arrives in the settle or
-integrate phase of a frame is held for its row and applied from cycle 32, so a full pattern written
-during one frame is in place for the next.
+at VRST, so even from 0 V INT reaches VR before the first frame (8.6 us at ss_0C_1v08). A pattern
+written from the first cycle after reset is in place for the first frame, which is VALID.
+
+The write port queues one write for each row, and a later write to a queued row replaces its data.
+It applies the queued rows one every two cycles, and only while the wordlines are off: from cycle 32
+to cycle 127, in the power-up wait and while idle. A write driven in cycle c (sampled by the rising
+edge that ends cycle c) is applied in cycle c + 2 at the earliest, so a write that arrives in settle
+or integrate waits for cycle 32. A write still queued when RST_N falls is lost.
+
+With START held high and at most one burst starting in each frame, a burst of n writes on
+consecutive cycles whose first write is driven in cycle c is in place for the next frame when
+c + 2n is at most 127. A full 16-row burst must therefore start by cycle 95. After a burst that
+starts later, the next frame converts each row of the burst with either its old or its new weight,
+and the whole burst is in place for the frame after next. Gaps between frames only add time for
+the writes.
 
 Pins
 ----
@@ -41,8 +52,9 @@ RST_N                    in          asynchronous reset, active low; hold it low
 START                    in          starts a frame at the next rising edge once the power-up wait has ended;
                                      held high, frames run back to back
 ACT[15:0]                in          activations, sampled at cycle 0
-WEN, WADDR[3:0], WDATA   in          weight write, queued for each row and applied while the wordlines are
-                                     off, also in the power-up wait
+WEN, WADDR[3:0], WDATA   in          weight write of one row, queued for each row and applied one row every
+                                     two cycles while the wordlines are off; a full burst is in place for
+                                     the next frame when it starts by cycle 95
 TRIM[3:0]                in          gain trim, sampled at cycle 0; code c gives a mirror ratio of 0.92 + 0.01 c
 COUNT[6:0]               out         result: 4 counts per active cell that stores a 1
 VALID                    out         one-cycle strobe at cycle 127 of every frame, with a new COUNT
@@ -67,7 +79,8 @@ Cycles                         Phase           What happens
 0 to 15                        settle          ACT and TRIM sampled, wordlines on, INT reset to VRST, column output
                                                on its dump node VDMP
 16 to 31                       integrate       CHG steers the column output onto INT for exactly 16 cycles
-32 on                          count           wordlines off, DIS steers the NMOS mirror onto INT, the comparator
+32 on                          count           wordlines off, queued writes applied one row every two cycles up to
+                                               cycle 127, DIS steers the NMOS mirror onto INT, the comparator
                                                decides at each falling edge, the counter counts rising edges while
                                                INT is above VR
 first edge after the crossing  stop            DIS returns the NMOS output to its dump node, the counter stops, RST
@@ -145,14 +158,15 @@ UNIT_SCALE       1.0      scale of this column's unit current against IREF; it c
 
 The ratio sigma over mean before trim (1.4%, ratio bench) and the comparator offset are the spreads
 to draw GAIN_ERROR and OFFSET from for an array. The sweep bench trims the model at every corner with
-the production trim and gives its INL; at tt_27C_1v20 it also converts the transistors at their trim
-code and compares the counts.
+the production trim and gives its INL. The transistor sweep bench does the same at tt_27C_1v20 and
+then converts the transistors at the model's trim code and compares the counts.
 
 Characteristics
 ---------------
 
-Figures from the CI run of ``.ci/run`` on commit 110e38e (``signoff run
-signoff/column_tally.toml``), at the corners named. The source column says where each comes from:
+Figures from the CI run of ``.ci/run`` on a clean clone of commit 5e66e5c (``signoff run
+signoff/column_tally.toml``), at the corners named; the CI run on commit 3956b19, the same
+circuits, gave every figure to the printed digit. The source column says where each comes from:
 the transistors (the drawn core as extracted, the other blocks as schematics, and whole-column runs
 with tally_ctrl in Icarus), the real-number model with its parameters from the same corner's block
 runs, or the logic alone. The specification's limit stands beside each; a row not met is listed in
@@ -166,23 +180,29 @@ Power-up wait after RST_N             10 MHz clock              8 us (80 cycles)
 Counts per active cell                trimmed                   4                      --              --           --
 MAC errors                            each of five corners      0 in 4 VALID frames    0               transistors  conversion
 COUNT at 0 cells                      ff_70C_1v32               1                      at most 1       transistors  conversion
+COUNT at 0 cells, to a fraction       ff_70C_1v32               1.43                   --              transistors  conversion
+Leakage of 16 off cells               ff_70C_1v32               0.24 count (6.0 nA)    0.24, budget    transistors  --
 VDDA power, 16 cells                  tt_27C_1v20               12.2 uW                at most 16 uW   transistors  conversion
-Energy per conversion                 tt_27C_1v20               156.1 pJ               80 pJ, stretch  transistors  conversion
-INL after trim, endpoint fit          tt, ss, sf, fs            0.25 cell              at most 0.5     model        sweep
-INL after trim, endpoint fit          ff_70C_1v32               0 cell                 at most 0.5     model        sweep
-INL after trim, endpoint fit          tt_27C_1v20, code 11      0.25 cell              at most 0.5     transistors  sweep
-Model against transistors             tt_27C_1v20, 0-16 cells   at most 1 count        at most 1       both         sweep
+Energy per conversion                 tt_27C_1v20               155.8 pJ               80 pJ, stretch  transistors  conversion
+INL after trim, endpoint fit          tt, ss, fs                0.25 cell              at most 0.5     model        sweep
+INL after trim, endpoint fit          ff, sf                    0 cell                 at most 0.5     model        sweep
+INL after trim, endpoint fit          tt_27C_1v20, code 6       0.25 cell              at most 0.5     transistors  tr. sweep
+Model against transistors             tt_27C_1v20, 0-16 cells   at most 1 count        at most 1       both         tr. sweep
+Counted gain at code 8, before trim   tt, 10 samples            mean 1.003, sigma 1.9% 0.998-1.024     transistors  trim
+Counted gain at code 8, mean -/+ 3s   tt, 10 samples            0.946 to 1.061         0.935-1.087     transistors  trim
+Trim code picked                      tt, 10 samples            5 to 11                1 to 14         transistors  trim
+Trim code picked on the model         each of five corners      5 (ss, sf) to 8 (ff)   1 to 14         model        sweep
 Gain error after trim                 tt, 10 samples            at most 1.56%          at most 3%      transistors  trim
-Ratio sigma over mean, before trim    tt, 30 samples            1.39%                  at most 2%      transistors  ratio
-Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.98% (ff)     at most 2%      transistors  drift
-Settling, 8 to 9 cells, 1%            ss_0C_1v08                126.5 ns               at most 200 ns  transistors  settle
-Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          130.2 ns               at most 200 ns  transistors  settle
+Ratio sigma over mean, before trim    tt, 30 samples            1.40%                  at most 2%      transistors  ratio
+Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.97% (ff)     at most 2%      transistors  drift
+Settling, 8 to 9 cells, 1%            ss_0C_1v08                119.3 ns               at most 200 ns  transistors  settle
+Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          124.5 ns               at most 200 ns  transistors  settle
 Least phase margin                    five corners              65.6 deg (ff, RWLH)    at least 45     transistors  stability
 Mirror knee above window top          105 nA, code 15, +3 sig.  5.9 mV (ff, 1.08 V)    at least 0      transistors  compliance
 RWLH offset against RWLREF            tt, 30 samples            2.68 mV at most,       6 mV, 2 mV      schematic    rwlh_offset
                                                                 1.01 mV one sigma
 Column mirror ratio, core alone       17 units, code 8          0.9959 to 1.0044       0.99 to 1.01    extracted    core_ratio
-Logic bench and reset test            182 frames                0 failures in 99,037   0               logic        logic
+Logic bench and reset test            347 frames                0 failures in 184,665  0               logic        logic
 Setup slack of the routed logic       slow and fast, 5% derate  7.82 ns                at least 0      routed       flow
 Hold slack of the routed logic        slow and fast, 5% derate  0.103 ns               at least 0      routed       flow
 Router and DRC violations             routed logic              0                      0               routed       flow
@@ -191,10 +211,28 @@ Router and DRC violations             routed logic              0               
 The RWLH offset comes from rwl_bias alone, a schematic. The column mirror's ratio on the core alone
 comes from ``signoff run signoff/mirror_core.toml`` at tt_27C_1v20, ss_0C_1v08 and ff_70C_1v32.
 
-The trim procedure on the model picks code 11 at tt, ss, sf and fs and 13 at ff (sweep bench), and
-the sweep converts the transistors at tt_27C_1v20 at the model's code. The ten mismatch
-samples of the trim bench picked codes 10 to 15. The DC ratio at code 8 sits 0.7 to 1.5% below 1 at
-every corner (drift bench, 0.9877 at tt) because RBL lies below RBLR at 16 cells.
+COUNT at 0 cells to a fraction is the conversion bench's figure count_zero_residue, the larger of its
+two frames with no active cell. It is the time at which INT falls through VR, in clock periods after
+the comparator's fourth decision and less the comparator's own delay of 2.4 ns, so its integer part
+is COUNT. At ff_70C_1v32 it reads 1.43, 0.57 count below a reading of 2; at tt_27C_1v20 it reads
+0.60, and at the other corners 0.54 (ss) to 0.67 (fs). The leakage is that of 16 read ports whose
+cells store 1 with their wordlines off, while the column mirror holds RBL at its level for the
+pedestal alone, against one port's unit current (a DC run at ff_70C_1v32 on commit 2ff468c, whose
+cells and read ports the present design keeps). Its budget is the measured value. The leakage
+falls linearly as cells become active, so it acts as a gain error, which the trim's two-point slope
+absorbs, and an offset, which the endpoint INL does not see and COUNT at 0 cells carries.
+
+The conversion bench runs its frames at code 6, the code that the trim procedure gives the model at
+tt_27C_1v20, since production sets the gain once at 27 C and the macro keeps that code at every
+corner. On the model the procedure picks code 6 at tt and fs, 5 at ss and sf, and 8 at ff (sweep
+bench), and the transistor sweep converts the transistors at tt_27C_1v20 at code 6, where four of
+the 17 counts (6, 7, 11 and 12 cells) read one count above the model's. The ten mismatch samples
+of the trim bench read slopes of 62 to 66 counts at code 8 (a mean of 1.003 of 64 and a sigma of
+1.9%) and picked codes 5 to 11, which leaves four codes of range above and five below. The DC ratio
+of the column's 16-cell current to the discharge current at code 8 reads 1.024 to 1.032 at the five
+corners (drift bench, 1.027 at tt_27C_1v20): the discharge's 0.967 of four units sets it above 1 to
+make up for the charge that OUTP keeps, which a DC bench does not see, and the drift bench's own
+trim picks codes 5 and 6.
 
 Drawn core
 ----------
@@ -203,9 +241,11 @@ The three mirrors, the trim fingers, their dummies and the damping capacitors ar
 mirror_core, 108 um by 75 um (8,119 um2), by ``layout/mirror_core.py``. The column mirror's 25 M1 and
 23 M2 unit fingers (0.34 um by 3.4 um) and the nine trim fingers fill three rows of 19, alternating M1
 and M2, with the trim steps in the middle row. The centroids of M1 and M2 share their row and lie
-0.9 um apart along it, a fifth of the finger pitch. The reference mirror's four M1 and four M2 stacks sit in one row in the order ABBA BAAB, and
+0.9 um apart along it, a fifth of the finger pitch. The reference mirror's four M1 and four M2 stacks sit in one row in the order ABBA BAAB, its M2
+stacks 4.065 um wide against M1's 4.25 um, and
 the NMOS mirror's two stacks a side sit in two rows, AB over BA. Every row ends in a dummy. The D node
-and the gate line of each row run on Metal2 tracks that every finger of the row reaches alike, and
+and the gate line of each row run on Metal2 tracks that every finger of the row reaches alike, with a
+VDDA track between the RBL and OUTP tracks, and
 the three cap_cmim capacitors (the kit's PCells) sit above the N-well. The trim gate switches are a
 schematic cell beside the core (trim_switch).
 
@@ -221,8 +261,8 @@ rest of the column as schematics with estimated wire loads.
 Curves
 ------
 
-Every curve is drawn by ``make plots`` from the run folders of the CI run on commit e332caa, whose
-figures the run on commit 110e38e repeats in every printed digit.
+Every curve is drawn by ``make plots`` from the run folders of the CI run on a clean clone of
+commit 5e66e5c.
 
 .. figure:: sweep.png
 

@@ -114,13 +114,19 @@ Floating stack node
    benches switch rows on, off and on again before they measure.
 
 Leakage of off cells
-   The plan budgets 0.1 count of leakage at ff_70C_1v32. An off row whose cell stores 1 leaks
-   0.36 nA (0.36% of a unit) through its current stack at V_GS = 0 (operating point of one cell at
-   ff_70C_1v32 with RBL at 0.6 V). A wordline 0.1 V below ground cuts it 16 times, which would need a
-   negative rail, and the Q switch is on in such a cell, so its length does not help. Sixteen such
-   cells leak 5.7 nA, 0.23 count, which is now the budget. The leakage falls linearly with the number
-   of active cells, so it moves the offset and the gain, which the two-point trim removes, and leaves
-   the INL. The count at zero cells reads 1 at ff_70C_1v32 (conversion bench), at its limit.
+   The plan budgets 0.1 count of leakage at ff_70C_1v32. An off row whose cell stores 1 leaks 0.37 nA
+   through its current stack at V_GS = 0, so sixteen such rows leak 6.0 nA against a unit current of
+   100.7 nA, 0.24 count (a DC run of 16 read ports with the column mirror holding RBL at its
+   pedestal level of 1.04 V, outside the sign-off, on commit 2ff468c). Sixteen active rows whose cells store 0 leak 4.1 nA through their Q
+   switches. A wordline 0.1 V below ground cuts the stack's leakage 16 times, which would need a
+   negative rail, and the Q switch is on in such a cell, so its length does not help. The budget is
+   now the measured 0.24 count. The leakage falls linearly as cells become active, so the two-point
+   trim takes its gain error and the endpoint INL does not see its offset. The zero-cell conversion at
+   ff_70C_1v32 lies about 0.8 count above that of tt_27C_1v20. The leakage gives 0.23 of it, and the
+   column mirror's output at the pedestal alone, 13.7 nA above its input at ff against 0.7 nA at tt
+   (a separate DC run of the mirror on the same commit), gives about 0.5. The conversion bench prints the zero-cell
+   reading to a fraction of a count (count_zero_residue), so count_zero's margin to a reading of 2 is
+   visible.
 
 One-row switch-on
    The budget of 0.1% within 50 ns is not met: the active reference ports are 0.24 to 0.46% low at 50 ns.
@@ -278,6 +284,28 @@ Newton failures that no smaller step cures
    edge. The cause inside ngspice and the models is not found, so a run can still stop on a time point
    that no retry passes.
 
+Latches balanced at power-up
+   At ss_0C_1v08 with both supplies at 1.20 V, a point inside the ranges, the whole column stopped at
+   1.86 ns with "timestep too small ... trouble with node iref". The run starts from an operating
+   point at full supply with no state in the cells, where all 16 latches balance at their midpoint
+   (Q and QB at 0.56 V). They fell together 1.3 to 1.9 ns into the run, at the moment the logic's
+   reset reached RST, the comparator's clock and the trim gates, and Newton failed at every retry.
+   IREF is only the first node that no source holds, so ngspice named it for any failed step; IREF
+   and RWLREF stayed flat. Every latch now starts with Q low (``.ic`` in
+   ``benches/column_bench.sp``), where the latches fell anyway at tt and ss, and the pattern is
+   written in the power-up wait. The power-up and first frame at ss with 1.20 V then end VALID
+   (``make crossings`` on the circuits of commit 3956b19).
+
+Stops inside a comparator decision
+   After the trim was centred, the conversion bench at fs_0C_1v08 stopped at 38.9 us, 5 ns after a
+   falling clock edge of the count, and the crossings' power-up at ss with 1.32 V at 18.3 us, 5 ns
+   into a decision with INT 4 mV above VR, both with "timestep too small ... cause unrecorded" and
+   every retry down to 6e-20 s failing (``signoff sim`` of each deck on the circuits of commit
+   3956b19, with the shunt at 1 aF). Each stop repeated when its deck was run again, and gmin at
+   1e-14 or a largest step of 40 ns did not help. Both decks ran through with reltol=1e-4, at 1.8
+   times the CPU, and with the node shunt raised from 1 aF to 10 aF at no cost in CPU, which the
+   whole-column decks now carry. 10 aF is still far below any wire load of the column.
+
 Logic outputs at 0 until the first clock edge
    On the extracted core, mismatch sample 9 of the trim bench stopped at 50.55 ns, the first rising
    clock edge, with "trouble with node iref", as samples 2, 3 and 8 had on the schematic. The saved
@@ -362,7 +390,7 @@ Every unit finger a device of its own
    simulate that netlist (``make extracted``), and the same run takes 261 s with the same counts, power
    and energy (commit 25443ab). Each merged device takes one mismatch draw for its whole area, as the schematic's do.
 
-Damping left out no longer fails the row
+Damping left out hidden by the core's wiring
    The planted fault nmos_damping_left_out removes the 20 um capacitor on the NMOS mirror's input.
    On the schematic the NMOS loop then read 1.9 degrees. On the extracted core the input's own wiring
    (152 fF, the reference row's drain track, both NMOS rows and the spine) leaves 45.5 degrees at
@@ -371,6 +399,16 @@ Damping left out no longer fails the row
    kept, because it brings the loop to 68 degrees against the project's 50 with wire loads. The fault
    stays planted and is listed in ``signoff/pending``; the fault nmos_damping_on_d_node, the same
    capacitor on d_n, reads 21.4 degrees in the same run and is caught.
+
+   Once a VDDA track ran between the RBL and OUTP tracks of the column rows (Gain and trim, below), the
+   faults check of the CI run on commit 3956b19 caught the fault again: the NMOS loop at one unit reads
+   42.2 degrees at sf_0C_1v08. The mirror responses deck of that run at sf_0C_1v08, run again outside
+   the sign-off with the core of commit 2ff468c extracted with the same fault, reads 45.9 degrees, and with the reference
+   M2 back at 4.25 um on the new core 42.1, so the narrower M2 plays no part. The new track order
+   moved 9.7 fF of the input's wiring from RBLR to VDDA and VSS (13.0 to 3.3 fF against RBLR); that
+   capacitance from the NMOS mirror's input to the reference mirror's input had damped the loop. The
+   fault is off ``signoff/pending``, and the row catches it by 2.8 degrees at one corner only, a margin
+   that a later change of the drawn core can take away again.
 
 Trim codes higher on the extracted core
    On the extracted core the trim picks code 11 at tt_27C_1v20 where the schematic picked 10, and
@@ -418,3 +456,57 @@ Unknown concatenations in Icarus
    Icarus 13 returns 1 for ``$isunknown`` of a concatenation such as ``{chg, dis}`` whose bits are all
    known, and ``$countones`` of an expression such as ``a & b`` can be wrong. The model and the benches
    test each signal on its own and count the ones of a variable.
+
+Gain and trim
+-------------
+
+Counted gain below the trim's centre
+   The ten mismatch samples of the trim bench read slopes (COUNT(16) - COUNT(0)) of 58 to 63 counts at
+   code 8, a mean of 61.2 against 64, so production picked codes 10 to 15 and a column 3 sigma low
+   could not be brought back within 3%. The nominal column read 62. The block runs of the sweep bench
+   at tt_27C_1v20 (``signoff sim`` on commit 2ff468c) split the nominal loss of 3.1% at 16 cells as
+   follows.
+
+   ============================================  ==========  =============================================
+   Part                                          Slope       Cause
+   ============================================  ==========  =============================================
+   DC ratio, cells to reference units            -1.3%       RBL sits below RBLR at 16 cells, and each read
+                                                             port follows its drain (cell_units_16 15.75)
+   Charge kept on OUTP                           -1.9%       OUTP's capacitance follows INT up the ramp and
+                                                             is dumped when CHG opens, 0.31 unit-cycle a
+                                                             cell (column_extra_16 -5.25)
+   Output droop over the ramps                   +0.8%       M2's droop as INT rises, against the NMOS
+                                                             mirror's current falling as INT falls
+   Charge that OUTN takes from INT               -0.3%       0.8 unit-cycle when DIS closes (nmos_extra_16),
+                                                             a fixed 0.2 count
+   ============================================  ==========  =============================================
+
+   The comparator's offset (0.3 mV) and its decision at the falling edge after the crossing move every
+   count alike, so they leave the slope. Of the OUTP capacitance, 45 fF lay between the OUTP and RBL
+   tracks of the column rows and counted twice, because the ramp that it coupled into RBL was mirrored
+   back out of OUTP. A VDDA track now runs between the two on every row, which leaves 1 fF between them
+   and cuts the kept charge to 0.17 unit-cycle a cell (column_extra_16 -2.96, the transistor sweep's
+   block runs in the CI run on commit 5e66e5c), a gain of 0.8%. The rest
+   is taken on the discharge side: the reference mirror's M2 is 0.957 of its M1 (w = 4.065u against
+   4.25u), so the NMOS mirror discharges with 0.967 of the reference's four units (nmos_ratio), and
+   the model reads 65 counts at code 8 at tt (same run). Raising the column's M2 by the same 4.5% would also have
+   raised code 15's ratio to 1.12, and with it the integrator window's top by 21 mV, past the 5.9 mV
+   of compliance headroom at ff, 70 C and 1.08 V, while a 16-cell count at code 15 still ends near
+   cycle 106, well before cycle 127. The ten samples then read slopes of 62 to 66 at code 8, a mean of 1.003 of 64 and a sigma of
+   1.9% (``signoff sim`` of the code-8 reading alone over the trim bench's ten samples; the trim bench
+   of the CI run on commit 3956b19 read the same ten slopes).
+
+Function rows decoded on a rounding edge
+   The conversion bench ran every frame at code 8, untrimmed. With the centred gain the transistors
+   read 65 counts for 16 cells and 34 for 8 at tt_27C_1v20, and 66 and 34 at ss_0C_1v08
+   (``signoff sim`` of the conversion bench on the circuits of commit 3956b19, frames at code 8). The column reads about one count above its endpoint line at mid-scale (INL
+   0.25 cell), so at code 8 the 8-cell frame decodes to 8 only because 8.5 rounds to the even number,
+   while the earlier design sat at the other edge (62 for 16 cells). The bench now runs every frame at
+   code 6, which the trim procedure picks for the column without mismatch at tt (sweep bench), since
+   production sets the gain once at 27 C and the macro keeps that code at every corner.
+
+Settle bench stepped at 0.2 ns
+   The settle deck gave only a step of 0.2 ns to ``.tran``, which ngspice also takes as the largest
+   step, so the 3 us run took 15,000 points and 186 s of one core at tt_27C_1v20. With a largest step
+   of 2 ns it takes 14 s and gives the same 115.8 ns to the printed digit (``signoff sim`` of the
+   settle bench at tt_27C_1v20 with each step, on the circuits of commit 3956b19).

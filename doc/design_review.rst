@@ -292,8 +292,9 @@ of the column, and the project's own rules bench was run on its GDS. The table g
      - With the wiring of the drawn core, leaving out the NMOS damping capacitor leaves 45.5 degrees,
        so the planted fault nmos_damping_left_out is no longer caught by the stability row.
      - serious
-     - The capacitor stays, since it brings the loop to 68 degrees. The fault stays planted and is
-       listed in ``signoff/pending``; nmos_damping_on_d_node (the capacitor on d_n) is planted beside it.
+     - The capacitor stays, since it brings the loop to 68 degrees. The fault stays planted and was
+       listed in ``signoff/pending`` until the track order of T1 caught it again (T10);
+       nmos_damping_on_d_node (the capacitor on d_n) is planted beside it.
      - The faults check of ``signoff/column_tally.toml``.
    * - L4
      - The kit's deck checks wide-line spacing only where a wide line faces a narrow one, and LU.b only
@@ -367,7 +368,115 @@ it, from the README.
      - The model's planted fault reruns the transistors' sweep at tt_27C_1v20, 26 core-minutes that the
        CI budget of 120 cannot hold.
      - minor
-     - pedestal_switch_off runs under ``signoff run --release``.
+     - pedestal_switch_off ran under ``signoff run --release`` until the sweep was split (T3).
      - The release run on commit e332caa caught it by the inl row at every corner (0.74 to 1 cell);
-       listed under fault_model in ``signoff/pending``.
+       it now runs in CI (T3).
 
+
+Review of the trim, the write port and the runs
+-----------------------------------------------
+
+The netlists, the logic and the command benches were read again after the drawn core and the model
+were in place, and the column was run at points of the ranges that CI does not reach. The table gives
+each finding, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The ten trim samples read slopes of 58 to 63 counts at code 8, a mean 4.4% below 64, so
+       production picked codes 10 to 15 and a column 3 sigma low could not be trimmed within 3%.
+     - serious
+     - The loss was split in the block runs (design notes). A VDDA track now shields OUTP from RBL,
+       which removes 0.8% of charge kept on OUTP, and the reference mirror's M2 is 0.957 of its M1, so
+       the count's slope is centred without lifting the integrator window at code 15.
+     - Own rows trim_centre (mean of the code-8 gain over the ten samples, 0.998 to 1.024),
+       trim_spread (mean plus and minus 3 sigma inside 0.935 to 1.087), trim_code_inside (each
+       sample's code 1 to 14) and model_code_inside (the model's code at every corner, 1 to 14). CI
+       run on commit 3956b19: mean 1.0031, mean less and plus 3 sigma 0.9455 and 1.0607, sample codes
+       5 to 11, model codes 5 (ss, sf), 6 (tt, fs) and 8 (ff).
+   * - T2
+     - With START held high, a 16-row burst starting at cycle 96 or later left 1 to 16 rows old in the
+       next frame, which converted them with VALID high. The datasheet promised that a full pattern
+       written in one frame is in place for the next, and the logic bench missed the case because its
+       reference copied the RTL's queue.
+     - serious
+     - The datasheet states the write port's contract: a burst of n writes from cycle c is in place
+       for the next frame when c + 2n is at most 127 (cycle 95 for 16 rows). After a later burst the
+       next frame converts each row old or new, and the frame after next converts the whole burst. The
+       RTL is unchanged, and the logic bench's reference follows the contract.
+     - Logic bench (bursts from every cycle 0 to 127, frames back to back: 347 frames, 184,665
+       checks, 0 failures; pending_write_dropped gives 183 failures); RTL bench in ``tests/logic``
+       (bursts from cycles 95 and 96), CI run on commit 3956b19.
+   * - T3
+     - pedestal_switch_off, the fault that moves a figure of the model, ran only under ``--release``,
+       because its row reran the transistors' sweep.
+     - serious
+     - The sweep bench is the block runs and the model at every corner (rows inl and inl_stretch); a
+       new bench, transistor_sweep, adds the whole column at tt (rows inl_transistors and
+       model_agreement). The fault runs in CI against spec:inl.
+     - The faults check of ``signoff/column_tally.toml`` in CI: the CI run on commit 3956b19 caught
+       the fault by the inl row at every corner (0.75 to 1 cell against 0.5).
+   * - T4
+     - Whole-column command benches wrote the corner's header and then ``column_bench.sp``, whose own
+       ``.param vdd=1.2`` came later, so a trim or transistor sweep run at any corner but tt ran at
+       1.2 V under that corner's name.
+     - serious
+     - The bench file no longer sets the supplies, each run writes the corner's supplies last, and
+       every whole-column run and the conversion bench check the recorded VDDA and VDD against the
+       corner's.
+     - ``tests/test_runs.py``; every whole-column run of CI.
+   * - T5
+     - At ss_0C_1v08 with both supplies at 1.20 V the whole column stopped at 1.86 ns on "timestep too
+       small" (node iref).
+     - serious
+     - See the design notes: the 16 latches started at their metastable point and fell together into
+       the reset edge. Every latch now starts cleared, and the pattern is written in the power-up
+       wait. The run at ss with 1.32 V then stopped inside a comparator decision, as did the
+       conversion bench at fs_0C_1v08 after the trim was centred; a node shunt of 10 aF in place of
+       1 aF passes both.
+     - ``make crossings``: the whole column's power-up and first frame at ss with 1.20 and 1.32 V and
+       at ff with 1.08 V; the conversion bench at every corner in CI.
+   * - T6
+     - ``doc/crossings.rst`` came from the schematic, and its line for ff with wcs passives at 1.32 V
+       showed the 1.08 V compliance figure.
+     - minor
+     - The crossings run on the extracted core, one supply a line, with the supply beside each figure.
+     - ``doc/crossings.rst``, generated by ``tools/crossings/run.py``.
+   * - T7
+     - count_zero read 1 against its limit of 1, with no view of its distance from 2, and 16 off cells
+       leaked 0.24 count at ff_70C_1v32 against the plan's 0.1.
+     - minor
+     - The conversion bench prints count_zero_residue, the zero-cell reading to a fraction of a count.
+       The leakage budget is the measured 0.24 count, which the trim and the endpoint INL tolerate
+       (design notes).
+     - Conversion bench at ff_70C_1v32 in CI (residue 1.43 count, CI run on commit 3956b19);
+       ``tests/test_frames.py`` for the residue.
+   * - T8
+     - With the centred gain the conversion bench, which ran at code 8, read 34 counts for 8 cells at
+       tt_27C_1v20 and ss_0C_1v08, a MAC of 8 only because 8.5 rounds to the even number.
+     - serious
+     - The conversion bench runs at code 6, the code that the trim procedure gives the column without
+       mismatch at tt, as production sets it (design notes).
+     - Rows function_typical and function at every corner (0 MAC errors at each, CI run on commit
+       3956b19).
+   * - T9
+     - The model's fault adds block runs to CI, which already took 108 to 120 core-minutes.
+     - serious
+     - The settle deck steps at most 2 ns (14 s of one core against 186 s, the same figure), and the
+       centred trim reads most samples once.
+     - The CPU of the CI run, in the README.
+   * - T10
+     - With a VDDA track between RBL and OUTP (T1), the input of the NMOS mirror lost 9.7 fF of its
+       coupling to RBLR, and nmos_damping_left_out, listed as no longer caught, read 42.2 degrees at
+       sf_0C_1v08 and failed the stability row, so its pending row had nothing under it.
+     - minor
+     - The row is off ``signoff/pending``; the cause is in the design notes. The fault is caught by
+       2.8 degrees at one corner.
+     - The faults check of the CI run on commit 3956b19 (caught at sf_0C_1v08).

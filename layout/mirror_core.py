@@ -79,7 +79,7 @@ COLUMN_MIDDLE = [B, A, B, A, B, series("TG0", 4, "OUTP"), A, series("TG1", 2, "O
 
 # reference mirror: stacks of two gates, M1 to RBLR and M2 to nin, in one row with both feedback devices
 REF_A = Island(4.25, 3.4, ["VBP", "VBP"], "d_ref", "RBLR")
-REF_B = Island(4.25, 3.4, ["VBP", "VBP"], "d_ref", "nin")
+REF_B = Island(4.065, 3.4, ["VBP", "VBP"], "d_ref", "nin")
 REF_DUMMY = Island(4.25, 3.4, ["VDDA"], "VDDA", "VDDA")
 FEEDBACK = [Island(2.0, 1.0, ["RBL"], "VDDA", "d_col"), Island(0.9, 1.0, ["RBLR"], "VDDA", "d_ref")]
 
@@ -89,7 +89,8 @@ N_B = Island(2.5, 10.0, ["VBN"] * 3, "d_n", "OUTN")
 N_DUMMY = Island(2.5, 10.0, ["VSS"], "VSS", "VSS")
 N_FEEDBACK = Island(0.6, 10.0, ["nin"], "VSS", "d_n")
 
-PMOS_BELOW = ["d_col", "d_ref", "RBL", "RBLR", "OUTP", "nin", "VDDA"]
+# VDDA runs between RBL and OUTP, since the ramp on OUTP coupled into RBL is mirrored back out of OUTP
+PMOS_BELOW = ["d_col", "d_ref", "RBL", "RBLR", "VDDA", "OUTP", "nin"]
 PMOS_ABOVE = ["VBP", "RBL", "RBLR", "TG0", "TG1", "TG2", "TG3", "VDDA"]
 NMOS_BELOW = ["d_n", "nin", "OUTN", "VSS"]
 NMOS_ABOVE = ["VBN", "nin", "VSS"]

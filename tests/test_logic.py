@@ -26,6 +26,8 @@ def test_bench_and_reset_test_pass_in_icarus(tmp_path):
     summary = re.search(r"(?m)^(\d+) passed, (\d+) failed$", done.stdout)
     assert done.returncode == 0 and summary, "the bench ended without its summary line"
     assert int(summary[1]) > 0 and int(summary[2]) == 0, done.stdout
+    for start in (95, 96):
+        assert f"frame after a burst from cycle {start}:" in done.stdout, f"no burst from cycle {start} was checked"
     conftest.BENCH_SUMMARIES.append(f"RTL bench of tally_ctrl: {summary[1]} checks passed, {summary[2]} failed")
 
 

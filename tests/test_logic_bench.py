@@ -19,7 +19,7 @@ logic_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic_bench)
 
 
-def bench_output(frames=181, checks=98098, failures=0, extra=""):
+def bench_output(frames=347, checks=184665, failures=0, extra=""):
     return ("reset test: RST_N low for 3 cycles\n"
             "frame 1: trim 8, ACT f96e, weights 9fd0, MAC 5, COUNT 20, decoded 5, OVF 0\n"
             f"{extra}frames = {frames}\nchecks = {checks}\nfailures = {failures}\n")
@@ -28,7 +28,7 @@ def bench_output(frames=181, checks=98098, failures=0, extra=""):
 def test_summary_with_failures_is_a_figure():
     text = bench_output(failures=3, extra="FAIL at 21100 ns: VALID 0 where the reference gives 1\n")
     figures = logic_bench.judge(logic_bench.summary(text))
-    assert figures == {"frames": 181, "checks": 98098, "failures": 3}
+    assert figures == {"frames": 347, "checks": 184665, "failures": 3}
 
 
 def test_clean_summary_passes():
@@ -83,5 +83,6 @@ def test_real_bench_has_no_failures(tmp_path):
     assert figures["failures"] == 0, done.stdout
     assert figures["frames"] >= logic_bench.MIN_FRAMES and figures["checks"] >= logic_bench.MIN_CHECKS
     assert re.search(r"(?m)^vvp: end .* s of CPU$", done.stdout)
+    assert re.search(r"(?m)^frames after a burst: 96 in place, 32 with old or new rows, 32 after next$", done.stdout)
     conftest.BENCH_SUMMARIES.append(f"logic bench around the model: {figures['frames']} frames, "
                                     f"{figures['checks']} checks, {figures['failures']} failures")

@@ -1,8 +1,9 @@
 import re
 
+import numpy as np
 import pytest
 
-import sweep
+import transistor_sweep
 from column_tally import frames, runs, stimulus
 
 
@@ -34,8 +35,8 @@ def test_reading_writes_in_the_wait_and_keeps_the_code():
 
 
 def test_sweep_runs_cover_every_cell_count_once():
-    assert sorted(cells for group in sweep.GROUPS for cells in group) == list(range(17))
-    assert all(list(group) == sorted(group, reverse=True) for group in sweep.GROUPS)
+    assert sorted(cells for group in transistor_sweep.GROUPS for cells in group) == list(range(17))
+    assert all(list(group) == sorted(group, reverse=True) for group in transistor_sweep.GROUPS)
 
 
 def test_reading_counts_and_their_failures():
@@ -74,3 +75,88 @@ def test_deck_holds_the_corner_files_the_logic_link_and_the_stop(tmp_path):
     # the last frame's DIS rises at its cycle 32, and the run stops once it has fallen
     count_edge = stimulus.edge_ns(plan.frame_edge(1) + 32)
     assert f"stop when time > {count_edge + 50:g}n when v(xdut.dis) < 0.54" in text
+
+
+def supply_definitions(text):
+    """(line number, vdd, vdd_dig) of every .param line that sets the supplies, in deck order."""
+    found = []
+    for number, line in enumerate(text.splitlines()):
+        if re.match(r"(?i)\s*\.param\b", line):
+            values = dict(re.findall(r"(?i)\b(vdd|vdd_dig)\s*=\s*(\S+)", line))
+            if values:
+                found.append((number, values.get("vdd"), values.get("vdd_dig")))
+    return found
+
+
+def test_deck_sets_the_corner_supplies_after_the_bench(tmp_path):
+    if not (runs.ROOT / "build" / "rtl" / "tally_ctrl.vvp").is_file():
+        pytest.fail("build/rtl/tally_ctrl.vvp is missing: make test builds it first")
+    chosen = environment(tmp_path)
+    chosen.vdd_dig = 1.07
+    text = runs.deck(chosen, runs.reading(8, (16,)), tmp_path / "run").read_text()
+    lines = text.splitlines()
+    definitions = supply_definitions(text)
+    assert definitions, "the deck sets no supplies"
+    last, vdd, vdd_dig = definitions[-1]
+    assert (vdd, vdd_dig) == ("1.08", "1.07")
+    # after the bench circuit and its sources, and before the control block
+    assert last > lines.index("* whole-column bench circuit")
+    assert last > max(number for number, line in enumerate(lines) if line.startswith("vdda "))
+    assert last < lines.index(".control")
+    assert "save " in text and " v(vdda) v(vdd)" in text and "supply_analog supply_logic" in text
+
+
+def test_bench_circuit_leaves_the_supplies_to_its_deck():
+    text = (runs.ROOT / "benches" / "column_bench.sp").read_text()
+    assert supply_definitions(text) == []
+    assert re.search(r"(?m)^vdda vdda 0 \{vdd\}$", text) and re.search(r"(?m)^vdd vdd 0 \{vdd_dig\}$", text)
+
+
+def test_bench_circuit_starts_every_cell_cleared():
+    text = (runs.ROOT / "benches" / "column_bench.sp").read_text().replace("\n+", " ")
+    start = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
+    for row in range(stimulus.ROWS):
+        assert f"v(xdut.xcol.xcell{row}.q)=0 " in start + " "
+        assert f"v(xdut.xcol.xcell{row}.qb)={{vdd_dig}}" in start
+
+
+def test_deck_through_the_result_has_no_stop(tmp_path):
+    if not (runs.ROOT / "build" / "rtl" / "tally_ctrl.vvp").is_file():
+        pytest.fail("build/rtl/tally_ctrl.vvp is missing: make test builds it first")
+    plan = runs.reading(8, (16,))
+    text = runs.deck(environment(tmp_path), plan, tmp_path / "run", through_result=True).read_text()
+    assert "stop when" not in text and f".param t_stop={plan.stop_ns:g}n" in text
+
+
+def supplies(analog, logic, points=5):
+    return {"time": np.linspace(0, 1e-6, points), "supply_analog": np.full(points, analog),
+            "supply_logic": np.full(points, logic)}
+
+
+def test_supplies_at_the_corner_pass():
+    runs.check_supplies(supplies(1.08, 1.08), 1.08, 1.08)
+    runs.check_supplies(supplies(1.3205, 1.3195), 1.32, 1.32)
+
+
+@pytest.mark.parametrize("analog, logic, words", [(1.2, 1.08, "VDDA at 1.2000 V, not the corner's 1.08 V"),
+                                                  (1.08, 1.2, "VDD at 1.2000 V, not the corner's 1.08 V"),
+                                                  (1.08, 0.54, "VDD at 0.5400 V")])
+def test_supplies_off_the_corner_fail(analog, logic, words):
+    with pytest.raises(ValueError, match=words):
+        runs.check_supplies(supplies(analog, logic), 1.08, 1.08)
+
+
+def test_supply_swapped_or_off_for_one_sample_fails():
+    with pytest.raises(ValueError, match="VDDA at 1.3200 V, not the corner's 1.08 V"):
+        runs.check_supplies(supplies(1.32, 1.08), 1.08, 1.32)
+    table = supplies(1.08, 1.08)
+    table["supply_analog"][2] = 1.0
+    with pytest.raises(ValueError, match="VDDA at 1.0000 V"):
+        runs.check_supplies(table, 1.08, 1.08)
+
+
+def test_missing_supply_record_fails():
+    table = supplies(1.08, 1.08)
+    del table["supply_logic"]
+    with pytest.raises(ValueError, match="lacks supply_logic"):
+        runs.check_supplies(table, 1.08, 1.08)

@@ -1,9 +1,10 @@
+import importlib
 import itertools
 import math
 
 import pytest
 
-from column_tally.trim import Sample, best, check_reading, pick_code, ratio, trim
+from column_tally.trim import Sample, TrimResult, best, check_reading, pick_code, ratio, start_reading, trim
 
 
 class Column:
@@ -222,3 +223,36 @@ def test_trim_picks_best_in_both_orders_of_arrival():
     assert procedure({8: 62, 11: 67, 10: 61}) == (8, 62)
     assert procedure({8: 61, 13: 67, 12: 62}) == (12, 62)
     assert procedure({8: 67, 4: 61, 5: 66}) == (5, 66)
+
+
+# figures of the trim bench
+
+trim_bench = importlib.import_module("trim")
+
+
+def test_bench_figures_take_the_gain_from_the_code_8_reading():
+    result = TrimResult(11, 64, (Sample(8, 1, 63), Sample(11, 1, 65)), 0.0)
+    values = trim_bench.figures(result)
+    assert values["slope_code8"] == 62 and values["gain_code8"] == pytest.approx(62 / 64)
+    assert values["code"] == 11 and values["slope_counts"] == 64 and values["readings"] == 2
+
+    # the code-8 reading is found wherever it stands among the readings
+    swapped = TrimResult(11, 64, (Sample(11, 0, 64), Sample(8, 0, 66)), 0.0)
+    assert trim_bench.figures(swapped)["gain_code8"] == pytest.approx(66 / 64)
+
+
+def test_bench_figures_fail_without_a_code_8_reading():
+    with pytest.raises(ValueError, match="code 8"):
+        trim_bench.figures(TrimResult(11, 64, (Sample(11, 0, 64),), 0.0))
+
+
+def test_start_reading_is_the_one_at_code_8_in_either_order():
+    readings = (Sample(8, 0, 66), Sample(5, 0, 64))
+    assert start_reading(TrimResult(5, 64, readings, 0.0)).slope == 66
+    assert start_reading(TrimResult(5, 64, readings[::-1], 0.0)).slope == 66
+
+
+@pytest.mark.parametrize("readings", [(Sample(5, 0, 64),), (Sample(8, 0, 62), Sample(8, 0, 63))])
+def test_start_reading_needs_exactly_one_at_code_8(readings):
+    with pytest.raises(ValueError, match="not one"):
+        start_reading(TrimResult(5, 64, readings, 0.0))

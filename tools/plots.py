@@ -72,7 +72,7 @@ def sweep_counts(text, source_name):
 
 def sweep(target):
     """COUNT and its distance from the endpoint line against active cells after trim: the model at every
-    corner, the transistors at tt_27C_1v20."""
+    corner (sweep bench), the transistors at tt_27C_1v20 (transistor sweep bench)."""
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), dpi=100, sharex=True)
     cells = list(range(17))
     for corner in CORNERS:
@@ -87,7 +87,8 @@ def sweep(target):
         bottom.plot(cells, [(counts[n] - line[n]) / ((counts[16] - counts[0]) / 16) for n in cells], "-",
                     linewidth=0.8)
         if corner == "tt_27C_1v20":
-            transistors = sweep_counts(text, "transistors")
+            path = source("transistor_sweep", corner, "command.log")
+            transistors = sweep_counts(path.read_text(), "transistors")
             if len(transistors) != 1:
                 raise SystemExit(f"{path} holds no transistor counts")
             counts = next(iter(transistors.values()))

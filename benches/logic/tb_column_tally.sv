@@ -9,8 +9,13 @@ module tb_column_tally;
   localparam int INTEGRATE_FIRST = 16;
   localparam int COUNT_FIRST = 32;
   localparam int RESULT_CYCLE = 127;
-  localparam int CYCLE_LIMIT = 60000;
+  localparam int CYCLE_LIMIT = 80000;
   localparam int SHOWN_FAILURES = 20;
+  localparam int FRAME_LIMIT = 1000;
+
+  // Take the last cycle from which a full 16-row burst is in place for the next frame from the
+  // datasheet's contract, never from the RTL's queue.
+  localparam int LAST_BURST_START = 95;
 
   // phases of the cycle in which a write arrives
   localparam int WAIT = 0;
@@ -23,6 +28,12 @@ module tb_column_tally;
   localparam int BACK_TO_BACK = 0;
   localparam int GAPS = 1;
   localparam int STOPPED = 2;
+
+  // what a frame after a burst must convert
+  localparam int NO_BURST = 0;
+  localparam int IN_PLACE = 1;
+  localparam int OLD_OR_NEW = 2;
+  localparam int AFTER_NEXT = 3;
 
   // pins
   real vdda = 1.2;
@@ -83,12 +94,6 @@ module tb_column_tally;
     return total;
   endfunction
 
-  function automatic int lowest(input logic [15:0] bits);
-    for (int row = 0; row < 16; row++)
-      if (bits[row]) return row;
-    return -1;
-  endfunction
-
   function automatic string phase_name(input int phase);
     case (phase)
       WAIT: return "power-up wait";
@@ -113,25 +118,43 @@ module tb_column_tally;
     return bits;
   endfunction
 
-  // reference sequencer and write queue
+  // reference sequencer
   bit running_ref = 1'b0;
   int cycle_ref = 0;
   int power_up_ref = POWER_UP_CYCLES;
-  bit hold_ref = 1'b0;
-  logic [15:0] weights_ref = 'x;
-  logic [15:0] pending_ref = '0;
-  logic [15:0] pending_data_ref = '0;
-  logic [15:0] deferred_ref = '0;
-  logic [15:0] deferred_changes = '0;
   bit valid_ref = 1'b0;
   bit busy_ref = 1'b1;
+  int frame_number = 0;
+
+  // The write port's reference takes only what the datasheet promises. It counts the writes that may
+  // still be queued, one off every two cycles with the wordlines off and none merged, so the count is
+  // never below the queue's. Until the count runs empty, a row written since it was last empty may
+  // hold any value written to it or the value it held before.
+  int queued_bound = 0;
+  bit applied_last = 1'b0;
+  logic [15:0] may_zero = '0;
+  logic [15:0] may_one = '0;
+  logic [15:0] never_written = '1;
+  logic [15:0] written = '0;
+  logic [15:0] written_zero = '0;
+  logic [15:0] written_one = '0;
+  logic [15:0] last_data = '0;
+  logic [15:0] deferred_changes = '0;
 
   // what the frame in progress reads
   logic [15:0] frame_act = '0;
   logic [15:0] frame_weights = '0;
   logic [3:0] frame_trim = 4'd8;
-  int frame_mac = 0;
+  int frame_low = 0;
+  int frame_high = 0;
   bit frame_known = 1'b1;
+
+  // what the frames after each burst must convert
+  int burst_kind[FRAME_LIMIT];
+  int burst_start[FRAME_LIMIT];
+  logic [15:0] burst_old[FRAME_LIMIT];
+  logic [15:0] burst_new[FRAME_LIMIT];
+  int burst_frames[4];
 
   // coverage
   int trim_ends[3] = '{0, 8, 15};
@@ -148,6 +171,8 @@ module tb_column_tally;
   int full_frames_at_trim[16];
 
   initial begin
+    foreach (burst_kind[i]) burst_kind[i] = NO_BURST;
+    foreach (burst_frames[i]) burst_frames[i] = 0;
     foreach (writes_in[i]) writes_in[i] = 0;
     foreach (frames_at_trim[i]) frames_at_trim[i] = 0;
     foreach (full_frames_at_trim[i]) full_frames_at_trim[i] = 0;
@@ -155,18 +180,26 @@ module tb_column_tally;
   end
 
   always @(posedge clk or negedge rst_n) begin
-    bit run_next, wordlines_next, issue;
-    int cycle_next, row, phase;
+    bit run_next, wordlines_next;
+    int cycle_next, phase;
+    logic [15:0] can_zero, can_one, certain;
 
     if (!rst_n) begin
       if (running_ref) frame_resets++;
       running_ref = 1'b0;
       cycle_ref = 0;
       power_up_ref = POWER_UP_CYCLES;
-      hold_ref = 1'b0;
-      pending_ref = '0;
       valid_ref = 1'b0;
       busy_ref = 1'b1;
+
+      // drop the queue: a queued write may have landed or may be lost
+      may_zero |= written_zero;
+      may_one |= written_one;
+      written = '0;
+      written_zero = '0;
+      written_one = '0;
+      queued_bound = 0;
+      applied_last = 1'b0;
     end else begin
       if (running_ref && cycle_ref != RESULT_CYCLE) begin
         run_next = 1'b1;
@@ -180,35 +213,47 @@ module tb_column_tally;
       if (running_ref) phase = cycle_ref < INTEGRATE_FIRST ? SETTLE : cycle_ref < COUNT_FIRST ? INTEGRATE : COUNTING;
       else phase = power_up_ref != 0 ? WAIT : IDLE;
 
-      // apply the lowest pending row into a cycle with the wordlines off, at most every other cycle
-      issue = pending_ref != '0 && !hold_ref && !wordlines_next;
-      hold_ref = issue;
-      if (issue) begin
-        row = lowest(pending_ref);
-        if (deferred_ref[row] && weights_ref[row] !== pending_data_ref[row]) deferred_changes[row] = 1'b1;
-        weights_ref[row] = pending_data_ref[row];
-        pending_ref[row] = 1'b0;
+      // apply one write into a cycle with the wordlines off, at most every other cycle
+      applied_last = queued_bound > 0 && !applied_last && !wordlines_next;
+      if (applied_last) queued_bound--;
+
+      // settle every row once the bound is empty
+      if (queued_bound == 0) begin
+        may_zero = (may_zero & ~written) | (~last_data & written);
+        may_one = (may_one & ~written) | (last_data & written);
+        never_written &= ~written;
+        written = '0;
+        written_zero = '0;
+        written_one = '0;
+      end
+
+      // the frame's activations, trim and possible weights, all fixed at cycle 0
+      if (run_next && cycle_next == 0) begin
+        if (running_ref) back_to_back_frames++;
+        else gap_frames++;
+        frame_number++;
+        can_zero = may_zero | written_zero;
+        can_one = may_one | written_one;
+        certain = ~never_written & (can_zero ^ can_one);
+        for (int row = 0; row < 16; row++) frame_weights[row] = certain[row] ? can_one[row] : 1'bx;
+        frame_act = act;
+        frame_trim = trim;
+        frame_known = !unknown(act) && (act & never_written) == '0 && !unknown(16'(trim));
+        frame_low = ones(act & certain & can_one);
+        frame_high = ones(act & can_one);
+        if ((deferred_changes & act & certain) != '0) deferred_reads++;
+        deferred_changes = '0;
       end
 
       // queue the write that this edge takes
       if (wen) begin
-        pending_ref[waddr] = 1'b1;
-        pending_data_ref[waddr] = wdata;
-        deferred_ref[waddr] = phase == SETTLE || phase == INTEGRATE;
+        if ((phase == SETTLE || phase == INTEGRATE) && wdata !== last_data[waddr]) deferred_changes[waddr] = 1'b1;
+        written[waddr] = 1'b1;
+        if (wdata) written_one[waddr] = 1'b1;
+        else written_zero[waddr] = 1'b1;
+        last_data[waddr] = wdata;
+        queued_bound++;
         writes_in[phase]++;
-      end
-
-      // the frame's activations, trim and weights, all fixed at cycle 0
-      if (run_next && cycle_next == 0) begin
-        if (running_ref) back_to_back_frames++;
-        else gap_frames++;
-        frame_act = act;
-        frame_trim = trim;
-        frame_weights = weights_ref;
-        frame_known = !unknown(act & weights_ref) && !unknown(16'(trim));
-        frame_mac = ones(act & weights_ref);
-        if ((deferred_changes & act) != '0) deferred_reads++;
-        deferred_changes = '0;
       end
 
       valid_ref = run_next && cycle_next == RESULT_CYCLE;
@@ -251,27 +296,61 @@ module tb_column_tally;
   task automatic check_result();
     real ratio;
     int decoded;
+    string macs;
     if (!calibrated) begin
       column_gain = count / 64.0;
       calibrated = 1'b1;
       $display("column gain from the first frame: %0d counts at 16 cells, gain %.4f", count, column_gain);
-      check(frame_mac == 16 && frame_trim == 8 && column_gain > 0.9 && column_gain < 1.1,
-            $sformatf("the first frame reads MAC %0d at trim %0d and gives a gain of %.4f", frame_mac, frame_trim,
-                      column_gain));
+      check(frame_low == 16 && frame_high == 16 && frame_trim == 8 && column_gain > 0.9 && column_gain < 1.1,
+            $sformatf("the first frame reads MAC %0d to %0d at trim %0d and gives a gain of %.4f", frame_low,
+                      frame_high, frame_trim, column_gain));
     end
     ratio = (0.92 + 0.01 * frame_trim) * column_gain;
     decoded = $rtoi(count / (4.0 * ratio) + 0.5);
     frames_checked++;
     frames_at_trim[frame_trim]++;
-    frames_with_mac[frame_mac]++;
-    if (frame_act == 16'hffff && frame_weights == 16'hffff) full_frames_at_trim[frame_trim]++;
-    $display("frame %0d: trim %0d, ACT %h, weights %h, MAC %0d, COUNT %0d, decoded %0d, OVF %b", frames_checked,
-             frame_trim, frame_act, frame_weights, frame_mac, count, decoded, ovf);
+    if (frame_low == frame_high) frames_with_mac[frame_low]++;
+    if (frame_act == 16'hffff && frame_low == 16) full_frames_at_trim[frame_trim]++;
+    macs = $sformatf("%0d", frame_low);
+    if (frame_high != frame_low) macs = $sformatf("%0d to %0d", frame_low, frame_high);
+    $display("frame %0d: trim %0d, ACT %h, weights %h, MAC %s, COUNT %0d, decoded %0d, OVF %b", frames_checked,
+             frame_trim, frame_act, frame_weights, macs, count, decoded, ovf);
     check(frame_known, $sformatf("frame %0d reads a weight that was never written (weights %b, ACT %h)",
                                  frames_checked, frame_weights, frame_act));
-    check(decoded == frame_mac, $sformatf("frame %0d: COUNT %0d decodes to MAC %0d at trim %0d, the weights give %0d",
-                                          frames_checked, count, decoded, frame_trim, frame_mac));
-    check(ovf === 1'b0, $sformatf("frame %0d: OVF with a MAC of %0d", frames_checked, frame_mac));
+    check(decoded >= frame_low && decoded <= frame_high,
+          $sformatf("frame %0d: COUNT %0d decodes to MAC %0d at trim %0d, the weights give %0d to %0d", frames_checked,
+                    count, decoded, frame_trim, frame_low, frame_high));
+    check(ovf === 1'b0, $sformatf("frame %0d: OVF with a MAC of %0d to %0d", frames_checked, frame_low, frame_high));
+    if (frame_number < FRAME_LIMIT && burst_kind[frame_number] != NO_BURST) check_burst(decoded);
+  endtask
+
+  // Check a frame after a burst against the burst's own pattern: exact when the burst is in place, and
+  // otherwise within the MACs that a mix of old and new rows allows.
+  task automatic check_burst(input int decoded);
+    int kind, low, high;
+    logic [15:0] old_weights, new_weights;
+    string which;
+    kind = burst_kind[frame_number];
+    old_weights = burst_old[frame_number];
+    new_weights = burst_new[frame_number];
+    if (kind == OLD_OR_NEW) begin
+      low = ones(frame_act & old_weights & new_weights);
+      high = ones(frame_act & (old_weights | new_weights));
+    end else begin
+      low = ones(frame_act & new_weights);
+      high = low;
+    end
+    burst_frames[kind]++;
+    case (kind)
+      IN_PLACE: which = "the next frame, in place";
+      OLD_OR_NEW: which = "the next frame, old or new rows";
+      default: which = "the frame after next, in place";
+    endcase
+    $display("burst from cycle %0d, %s: MAC %0d to %0d, decoded %0d", burst_start[frame_number], which, low, high,
+             decoded);
+    check(decoded >= low && decoded <= high,
+          $sformatf("frame %0d after a burst from cycle %0d (%h to %h): COUNT %0d decodes to MAC %0d, not %0d to %0d",
+                    frames_checked, burst_start[frame_number], old_weights, new_weights, count, decoded, low, high));
   endtask
 
   // random stimulus
@@ -345,16 +424,18 @@ module tb_column_tally;
     for (int row = 0; row < 16; row++) write_row(row, weights[row]);
   endtask
 
-  // the weight that a row holds once its pending write lands
-  function automatic logic settled_weight(input int row);
-    return pending_ref[row] ? pending_data_ref[row] : weights_ref[row];
-  endfunction
-
-  function automatic logic [15:0] settled_weights();
-    logic [15:0] weights;
-    for (int row = 0; row < 16; row++) weights[row] = settled_weight(row);
-    return weights;
-  endfunction
+  // record what the frames after a burst must convert
+  task automatic expect_burst(input int frame, input int kind, input int start_cycle, input logic [15:0] old_weights,
+                              input logic [15:0] new_weights);
+    if (frame >= FRAME_LIMIT) begin
+      check(1'b0, $sformatf("frame %0d lies beyond the bench's limit of %0d frames", frame, FRAME_LIMIT));
+      return;
+    end
+    burst_kind[frame] = kind;
+    burst_start[frame] = start_cycle;
+    burst_old[frame] = old_weights;
+    burst_new[frame] = new_weights;
+  endtask
 
   task automatic reset_and_wait(input logic [15:0] weights);
     @(posedge clk);
@@ -376,7 +457,8 @@ module tb_column_tally;
   endtask
 
   initial begin
-    int row;
+    int row, burst_frame;
+    logic [15:0] old_weights, new_weights;
 
     $timeformat(-9, 0, " ns", 0);
     $display("reset test: RST_N low for 3 cycles, then the power-up wait with START high");
@@ -420,19 +502,42 @@ module tb_column_tally;
     act_density = 0;
     wait_results(2);
 
-    $display("writes in settle and integrate wait for cycle 32, writes at the end of a frame reach the next");
+    $display("16-row bursts from every cycle of a frame, START held high");
+    settings(BACK_TO_BACK, 8, 0, 4, 8);
+    write_rows(pattern(4));
+    wait_results(2);
+    old_weights = last_data;
+    for (int start_cycle = 0; start_cycle < 128; start_cycle++) begin
+      new_weights = pattern(4);
+      new_weights[15] = !old_weights[15];
+      wait_frame_cycle(start_cycle);
+      burst_frame = frame_number;
+      if (start_cycle <= LAST_BURST_START) begin
+        expect_burst(burst_frame + 1, IN_PLACE, start_cycle, old_weights, new_weights);
+      end else begin
+        expect_burst(burst_frame + 1, OLD_OR_NEW, start_cycle, old_weights, new_weights);
+        expect_burst(burst_frame + 2, AFTER_NEXT, start_cycle, old_weights, new_weights);
+      end
+      write_rows(new_weights);
+      if (start_cycle > LAST_BURST_START)
+        while (frame_number < burst_frame + 2) @(negedge clk);
+      old_weights = new_weights;
+    end
+    wait_results(2);
+
+    $display("writes in settle and integrate wait for cycle 32, writes at the end of a frame may miss the next");
     settings(BACK_TO_BACK, 8, 0, 4, 8);
     repeat (8) begin
       wait_frame_cycle(3 + below(12));
       row = below(16);
-      write_row(row, !settled_weight(row));
+      write_row(row, !last_data[row]);
       wait_frame_cycle(INTEGRATE_FIRST + below(15));
       row = below(16);
-      write_row(row, !settled_weight(row));
+      write_row(row, !last_data[row]);
       wait_frame_cycle(RESULT_CYCLE - 2 + below(3));
       if (below(2) == 0) start_mode = STOPPED;
       row = below(16);
-      write_row(row, !settled_weight(row));
+      write_row(row, !last_data[row]);
       wait_cycles(below(10));
       start_mode = BACK_TO_BACK;
     end
@@ -441,7 +546,7 @@ module tb_column_tally;
     $display("reset in integrate with the writes of settle pending");
     settings(BACK_TO_BACK, -1, 0, 4, 6);
     wait_frame_cycle(6);
-    write_rows(~settled_weights());
+    write_rows(~last_data);
     reset_and_wait(pattern(5));
     settings(BACK_TO_BACK, -1, 6, 5, 5);
     wait_results(10);
@@ -489,6 +594,12 @@ module tb_column_tally;
     check(deferred_reads >= 4,
           $sformatf("only %0d frames read a write deferred from settle or integrate", deferred_reads));
     check(frame_resets >= 2, $sformatf("only %0d resets in a frame", frame_resets));
+    $display("frames after a burst: %0d in place, %0d with old or new rows, %0d after next", burst_frames[IN_PLACE],
+             burst_frames[OLD_OR_NEW], burst_frames[AFTER_NEXT]);
+    check(burst_frames[IN_PLACE] == LAST_BURST_START + 1 && burst_frames[OLD_OR_NEW] == 127 - LAST_BURST_START &&
+          burst_frames[AFTER_NEXT] == 127 - LAST_BURST_START,
+          $sformatf("only %0d, %0d and %0d frames after a burst were checked", burst_frames[IN_PLACE],
+                    burst_frames[OLD_OR_NEW], burst_frames[AFTER_NEXT]));
     $display("frames = %0d", frames_checked);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -163,6 +163,55 @@ module tb_tally_ctrl;
     $display("frame %s: MAC %0d, COUNT %0d, VALID %0d", name, mac, count, valid);
   endtask
 
+  // one write a cycle, the first driven in the current cycle
+  task automatic write_burst(input logic [15:0] pattern);
+    for (int row = 0; row < 16; row++) begin
+      @(negedge clk);
+      wen = 1'b1;
+      waddr = 4'(row);
+      wdata = pattern[row];
+    end
+    @(negedge clk);
+    wen = 1'b0;
+  endtask
+
+  // A full burst driven from cycle 95 must be in place for the next frame. From cycle 96 the last row
+  // lands in the next frame's count phase, so that frame converts it old, and the frame after converts
+  // the whole burst.
+  task automatic burst_from(input int start_cycle, input logic [15:0] old_pattern, input logic [15:0] new_pattern);
+    bit strobe, overflow;
+    logic [6:0] result;
+    logic [15:0] converted, expected;
+    string name;
+    name = $sformatf("burst from cycle %0d", start_cycle);
+    expected = start_cycle <= 95 ? new_pattern : {old_pattern[15], new_pattern[14:0]};
+    fork
+      run_frame(16'hffff, strobe, result, overflow);
+      begin
+        @(posedge clk);
+        repeat (start_cycle) @(posedge clk);
+        write_burst(new_pattern);
+      end
+    join
+    expect_true(result == 7'(4 * ones(old_pattern)), $sformatf("%s: its own frame converts the old pattern (COUNT %0d)",
+                                                                 name, result));
+    fork
+      run_frame(16'hffff, strobe, result, overflow);
+      begin
+        @(posedge clk);
+        #1;
+        converted = weights;
+      end
+    join
+    expect_true(converted == expected, $sformatf("%s: the next frame converts %h, not %h", name, converted, expected));
+    expect_true(result >= 7'(4 * ones(old_pattern & new_pattern)) && result <= 7'(4 * ones(old_pattern | new_pattern)),
+                $sformatf("%s: COUNT %0d of the next frame lies outside a mix of old and new rows", name, result));
+    expect_true(result == 7'(4 * ones(expected)), $sformatf("%s: the next frame reads COUNT %0d for a MAC of %0d", name,
+                                                            result, ones(expected)));
+    $display("frame after a %s: weights %h, COUNT %0d", name, converted, result);
+    check_mac({name, ", the frame after next"}, new_pattern, 16'hffff);
+  endtask
+
   task automatic check_mac(input string name, input logic [15:0] pattern, input logic [15:0] activations);
     bit strobe, overflow;
     logic [6:0] result;
@@ -219,6 +268,10 @@ module tb_tally_ctrl;
     check_mac("new pattern", 16'h5a3c, 16'hffff);
     check_mac("new pattern, half", 16'h5a3c, 16'h00ff);
     expect_true(weights == 16'h5a3c, "every row written during a frame is applied");
+
+    $display("full bursts from the last cycle that is in place for the next frame and the first that is not");
+    burst_from(95, 16'h5a3c, 16'hc3e7);
+    burst_from(96, 16'hc3e7, 16'h5a3c);
 
     $display("TRIM sampled at cycle 0");
     fork

@@ -31,70 +31,82 @@ IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL-
 
 ## Results
 
-Every figure comes from the CI run of `.ci/run` on a clean clone of commit 110e38e with an empty HOME;
-the runs on commits e332caa, edc2338 and 7723d07 gave the same figures in every printed digit.
-The drawn core, mirror_core, is simulated in every bench as Magic extracts it (with its parallel
-fingers merged), and the other blocks are schematics with estimated wire loads. Each figure says
+Every figure comes from the CI run of `.ci/run` on a clean clone of commit 5e66e5c with an empty
+HOME; the run on commit 3956b19, the same circuits, gave every figure to the printed digit. The
+drawn core, mirror_core, is simulated in every bench as Magic extracts it (with its parallel fingers
+merged), and the other blocks are schematics with estimated wire loads. Each figure says
 whether it comes from the transistors (extracted core and schematics, with tally_ctrl in Icarus for
 whole-column runs), from the real-number model, or from the logic alone. `signoff run
-signoff/column_tally.toml` ended SIGNOFF OPEN: every one of the 21 rows passed, and the one open item
-is the fault nmos_damping_left_out, which is on `signoff/pending`. `signoff run
-signoff/mirror_core.toml` ended SIGNOFF PASS.
+signoff/column_tally.toml` ended SIGNOFF PASS: all 26 rows passed and all four planted faults were
+caught. The energy row is a stretch, which signoff prints but does not judge; it is not met and
+stands in `signoff/pending` as a row of the project's own. `signoff run signoff/mirror_core.toml`
+ended SIGNOFF PASS. The run on 3956b19 passed the same rows but failed its faults check on one item:
+the pending row of nmos_damping_left_out had nothing under it, because the fault was caught again
+(design notes), so the row is gone.
 
 | Row | Limit | Figure | Source | Where | Run | State |
 |---|---|---|---|---|---|---|
 | function_typical | 0 MAC errors | 0 in 4 VALID frames | transistors | tt_27C_1v20 | conversion | met |
 | function | 0 MAC errors | 0 at each corner | transistors | all five corners | conversion | met |
-| count_zero | at most 1 count | 1 count | transistors | ff_70C_1v32 | conversion | met |
+| count_zero | at most 1 count | 1 count (1.43 to a fraction) | transistors | ff_70C_1v32 | conversion | met |
 | power | at most 16 uW | 12.2 uW | transistors | tt_27C_1v20 | conversion | met |
-| energy (stretch) | at most 80 pJ | 156.1 pJ | transistors | tt_27C_1v20 | conversion | stretch, not met |
-| inl | at most 0.5 cells | 0.25 cells at tt, ss, sf and fs, 0 at ff (model); 0.25 cells at tt (transistors, code 11) | model, and transistors at tt | all five corners | sweep | met |
-| inl_stretch (stretch) | at most 0.25 cells | as inl | model, and transistors at tt | all five corners | sweep | met |
-| model_agreement | at most 1 count | 1 count (six of the 17 counts differ by one, at code 11) | model against transistors | tt_27C_1v20 | sweep | met |
-| gain_error | at most 3% | 0% in five samples, 1.56% in five | transistors | tt_27C_1v20, 10 samples | trim | met |
-| ratio_sigma | at most 0.02 | 0.0139 | transistors | tt_27C_1v20, 30 samples | ratio | met |
-| drift | at most 2% | at most 0.98% (ff_70C_1v32), least 0.42% | transistors | all five corners | drift | met |
-| settle | at most 200 ns | 126.5 ns | transistors | ss_0C_1v08 | settle | met |
-| stability | at least 45 deg | 67.5 (tt), 68.4 (ss), 65.6 (ff), 68.0 (sf), 67.0 (fs) deg; the least is the RWLH buffer with 16 wordlines on at ff, elsewhere the NMOS mirror at 4 units | transistors | all five corners | stability | met |
-| logic_bench | 0 failures | 0 in 99,037 checks over 182 frames, reset test included | logic with the model, Icarus | | logic | met |
+| energy (stretch) | at most 80 pJ | 155.8 pJ | transistors | tt_27C_1v20 | conversion | stretch, not met (`signoff/pending`) |
+| inl | at most 0.5 cells | 0.25 cells at tt, ss and fs, 0 at ff and sf | model | all five corners | sweep | met |
+| inl_stretch (stretch) | at most 0.25 cells | as inl | model | all five corners | sweep | met |
+| inl_transistors | at most 0.5 cells | 0.25 cells at code 6 | transistors | tt_27C_1v20 | transistor_sweep | met |
+| model_agreement | at most 1 count | 1 count (four of the 17 counts differ by one, at code 6) | model against transistors | tt_27C_1v20 | transistor_sweep | met |
+| gain_error | at most 3% | 0% in seven samples, 1.56% in three | transistors | tt_27C_1v20, 10 samples | trim | met |
+| ratio_sigma | at most 0.02 | 0.0140 | transistors | tt_27C_1v20, 30 samples | ratio | met |
+| drift | at most 2% | at most 0.97% (ff_70C_1v32), least 0.41% | transistors | all five corners | drift | met |
+| settle | at most 200 ns | 119.3 ns | transistors | ss_0C_1v08 | settle | met |
+| stability | at least 45 deg | 65.55 (ff) to 68.66 deg | transistors | all five corners | stability | met |
+| logic_bench | 0 failures | 0 in 184,665 checks over 347 frames, reset test included | logic with the model, Icarus | | logic | met |
 | logic_setup_slack | at least 0 ns | 7.82 ns (slow corner) | routed logic | slow and fast, 5% derate | flow | met |
 | logic_hold_slack | at least 0 ns | 0.103 ns (fast corner) | routed logic | slow and fast, 5% derate | flow | met |
 | logic_route_violations | 0 | 0 (router and the kit's KLayout DRC) | routed logic | | flow | met |
 | latchup_rule | 0 violations | 0 | core GDS | | rules | met |
 | wide_metal_rule | 0 violations | 0 | core GDS | | rules | met |
-| compliance_headroom (own row) | at least 0 mV | 5.9 mV at ff_70C_1v32 with 1.08 V, the least of every corner at 1.08 and 1.32 V | transistors | all five corners | compliance | met |
+| trim_centre (own row) | mean 0.998 to 1.024 | 1.0031 (slopes 62 to 66 counts at code 8) | transistors | tt_27C_1v20, 10 samples | trim | met |
+| trim_spread (own row) | mean -/+ 3 sigma inside 0.935 to 1.087 | 0.9455 to 1.0607 | transistors | tt_27C_1v20, 10 samples | trim | met |
+| trim_code_inside (own row) | code 1 to 14 in each sample | 5 to 11 | transistors | tt_27C_1v20, 10 samples | trim | met |
+| model_code_inside (own row) | code 1 to 14 at each corner | 5 (ss, sf), 6 (tt, fs), 8 (ff) | model | all five corners | sweep | met |
+| compliance_headroom (own row) | at least 0 mV | 5.93 mV at ff_70C_1v32 with 1.08 V, the least of every corner at 1.08 and 1.32 V | transistors | all five corners | compliance | met |
 | rwlh_offset (own row) | at most 6 mV in every sample | 2.68 mV | rwl_bias schematic | tt_27C_1v20, 30 samples | rwlh_offset | met |
 | rwlh_offset_sigma (own row) | at most 2 mV | 1.01 mV | rwl_bias schematic | tt_27C_1v20, 30 samples | rwlh_offset | met |
-| settle_hot_low_supply (own row) | at most 200 ns | 130.2 ns | transistors | ff_70C_1v32 at 1.08 V | settle | met |
+| settle_hot_low_supply (own row) | at most 200 ns | 124.5 ns | transistors | ff_70C_1v32 at 1.08 V | settle | met |
+
+The power row is set at tt_27C_1v20; the conversion bench prints the power at every corner, and at
+ff_70C_1v32 it reads 18.2 uW (8.99 uW at ss, 10.1 at sf, 9.77 at fs), above the 16 uW that the row
+holds at tt.
 
 The drawn core's own configuration holds it to zero DRC errors in the kit's KLayout deck, an LVS match
 against `cells/mirror_core.spice` (56 devices and 12 ports), and the row column_ratio_17 on the
-extracted core alone: 0.9959 (ss), 1.0004 (tt) and 1.0044 (ff) against a band of 0.99 to 1.01, the
-same as the schematic to the printed digit. The core is 108 um by 75 um (8,119 um2).
+extracted core alone: 0.9959 (ss), 1.0004 (tt) and 1.0044 (ff) against a band of 0.99 to 1.01. The
+core is 108 um by 75 um (8,119 um2).
 
-Planted faults. nmos_damping_on_d_node is caught by the stability row (21.4 degrees at ss_0C_1v08),
-pending_write_dropped by the logic bench (82 failures), and m2_finger_on_m1_side by LVS of the core.
-nmos_damping_left_out is no longer caught: on the extracted core the NMOS loop keeps 45.5 degrees at
-ss_0C_1v08 without its damping capacitor, because of the input's own wiring, so the fault is listed
-in `signoff/pending` (design notes). pedestal_switch_off, the fault that moves a figure of the model,
-runs only under `signoff run --release`, because it reruns the transistors' sweep at tt. `signoff run
-signoff/column_tally.toml --release` on commit e332caa caught it by the inl row at every corner (0.74
-to 1 cell against 0.5), passed all 21 rows, and failed only on nmos_damping_left_out; it took 138
-core-minutes and 29 minutes of wall time. Each block's shortest bench at
-the crossings of the ranges is in `doc/crossings.rst`, from the schematic before the core was drawn.
+Planted faults. In the run on 5e66e5c, nmos_damping_on_d_node was caught by the stability row (17.7
+degrees at ss_0C_1v08), nmos_damping_left_out by the same row (42.2 degrees at sf_0C_1v08, 2.8
+degrees inside the limit), pending_write_dropped by the logic bench (183 failures), and
+pedestal_switch_off, the fault that moves a figure of the model, by the inl row at every corner (0.75
+to 1 cell against 0.5). m2_finger_on_m1_side is caught by LVS of the core. Each block's shortest
+bench at the crossings of the ranges, on the extracted core with one supply a line, is in
+`doc/crossings.rst`, with the whole column's power-up and first frame at ss_0C with 1.20 and 1.32 V
+and at ff_70C with 1.08 V: 34 rows held and none failed, in 1,169 s of CPU (`make crossings` on the
+circuits of commit 3956b19). It is not part of CI.
 
-CPU time. The CI run on 110e38e took 6,419 s of user and 54 s of system time, 108 core-minutes
-against the budget of 120, and 15.9 minutes of wall time on 8 cores. The same runs do not always take
-the same CPU on this machine: the runs on e332caa (whose sweep still trimmed the transistors),
-edc2338 and 7723d07 took 111, 120 and 118 core-minutes, so the budget is met with little to spare. Of
-the run on 110e38e, the trim bench over 10 samples took 2,582 s of ngspice CPU, the sweep bench 1,491 s
-(its block runs about 60 s a corner, the model's own sweep under a second), and the flow about 180 s. A
-frame costs what its counting cycles cost: the conversion bench's power-up wait and four frames took
-261 s of one core at tt_27C_1v20 (57 s a frame, `signoff sim` with one core, on commit 25443ab), and
-the sweep's run of 16 to 11 cells, 6.3 frames of long counts, took 527 s (84 s a frame). The 60 s
-budget is therefore met on the conversion bench's mix of frames and missed by frames that count 40 or
-more. The longest serial chain, the sweep's block runs, model and run of 16 to 11 cells, took 11
-minutes of wall time.
+CPU time. The CI run on 5e66e5c took 6,339 s of user and 63 s of system time, 107 core-minutes
+against the budget of 120, and 16.8 minutes of wall time on 8 cores (sign-off alone 16.4 minutes).
+The CI run on dda3111, which changed no circuit or bench deck and gave every figure to the printed
+digit, took 6,878 s of user and 66 s of system time, 116 core-minutes, and 18.1 minutes of wall
+time; its trim bench alone took 2,294 s of ngspice CPU against 2,091 s. Earlier runs of the same
+benches took 108 to 120 core-minutes, so the budget is met with little to spare. Of that run, the trim bench took 2,091 s of ngspice CPU over its 10 samples (four samples
+read twice), the transistor sweep 1,314 s (its block runs 60 s, its three whole-column runs of 4 to
+0, 10 to 5 and 16 to 11 cells 259, 436 and 559 s), and the sweep's block runs 326 s over the five
+corners. A frame costs what its counting cycles cost: the conversion bench's power-up wait and four
+frames took 261 s of one core at tt_27C_1v20 (57 s a frame, `signoff sim` with one core, on commit
+25443ab), and the run of 16 to 11 cells, 6.3 frames of long counts, 559 s (89 s a frame). The 60 s
+budget is therefore met on the conversion bench's mix of frames and missed by frames that count 40
+or more. The longest serial chain, the transistor sweep, took 12 minutes of wall time.
 
 ## Tools
 
