@@ -164,9 +164,8 @@ then converts the transistors at the model's trim code and compares the counts.
 Characteristics
 ---------------
 
-Figures from the CI run of ``.ci/run`` on a clean clone of commit 5e66e5c (``signoff run
-signoff/column_tally.toml``), at the corners named; the CI run on commit 3956b19, the same
-circuits, gave every figure to the printed digit. The source column says where each comes from:
+Figures from the CI run of ``.ci/run`` on a clean clone of commit 673b587 (``signoff run
+signoff/column_tally.toml``), at the corners named. The source column says where each comes from:
 the transistors (the drawn core as extracted, the other blocks as schematics, and whole-column runs
 with tally_ctrl in Icarus), the real-number model with its parameters from the same corner's block
 runs, or the logic alone. The specification's limit stands beside each; a row not met is listed in
@@ -262,7 +261,7 @@ Curves
 ------
 
 Every curve is drawn by ``make plots`` from the run folders of the CI run on a clean clone of
-commit 5e66e5c.
+commit 673b587.
 
 .. figure:: sweep.png
 

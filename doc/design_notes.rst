@@ -294,14 +294,14 @@ Latches balanced at power-up
    and RWLREF stayed flat. Every latch now starts with Q low (``.ic`` in
    ``benches/column_bench.sp``), where the latches fell anyway at tt and ss, and the pattern is
    written in the power-up wait. The power-up and first frame at ss with 1.20 V then end VALID
-   (``make crossings`` on the circuits of commit 3956b19).
+   (``make crossings`` on the circuits of commit 673b587).
 
 Stops inside a comparator decision
    After the trim was centred, the conversion bench at fs_0C_1v08 stopped at 38.9 us, 5 ns after a
    falling clock edge of the count, and the crossings' power-up at ss with 1.32 V at 18.3 us, 5 ns
    into a decision with INT 4 mV above VR, both with "timestep too small ... cause unrecorded" and
    every retry down to 6e-20 s failing (``signoff sim`` of each deck on the circuits of commit
-   3956b19, with the shunt at 1 aF). Each stop repeated when its deck was run again, and gmin at
+   673b587, with the shunt at 1 aF). Each stop repeated when its deck was run again, and gmin at
    1e-14 or a largest step of 40 ns did not help. Both decks ran through with reltol=1e-4, at 1.8
    times the CPU, and with the node shunt raised from 1 aF to 10 aF at no cost in CPU, which the
    whole-column decks now carry. 10 aF is still far below any wire load of the column.
@@ -401,7 +401,7 @@ Damping left out hidden by the core's wiring
    capacitor on d_n, reads 21.4 degrees in the same run and is caught.
 
    Once a VDDA track ran between the RBL and OUTP tracks of the column rows (Gain and trim, below), the
-   faults check of the CI run on commit 3956b19 caught the fault again: the NMOS loop at one unit reads
+   faults check of the CI run on commit 673b587 caught the fault again: the NMOS loop at one unit reads
    42.2 degrees at sf_0C_1v08. The mirror responses deck of that run at sf_0C_1v08, run again outside
    the sign-off with the core of commit 2ff468c extracted with the same fault, reads 45.9 degrees, and with the reference
    M2 back at 4.25 um on the new core 42.1, so the narrower M2 plays no part. The new track order
@@ -486,7 +486,7 @@ Counted gain below the trim's centre
    tracks of the column rows and counted twice, because the ramp that it coupled into RBL was mirrored
    back out of OUTP. A VDDA track now runs between the two on every row, which leaves 1 fF between them
    and cuts the kept charge to 0.17 unit-cycle a cell (column_extra_16 -2.96, the transistor sweep's
-   block runs in the CI run on commit 5e66e5c), a gain of 0.8%. The rest
+   block runs in the CI run on commit 673b587), a gain of 0.8%. The rest
    is taken on the discharge side: the reference mirror's M2 is 0.957 of its M1 (w = 4.065u against
    4.25u), so the NMOS mirror discharges with 0.967 of the reference's four units (nmos_ratio), and
    the model reads 65 counts at code 8 at tt (same run). Raising the column's M2 by the same 4.5% would also have
@@ -494,12 +494,12 @@ Counted gain below the trim's centre
    of compliance headroom at ff, 70 C and 1.08 V, while a 16-cell count at code 15 still ends near
    cycle 106, well before cycle 127. The ten samples then read slopes of 62 to 66 at code 8, a mean of 1.003 of 64 and a sigma of
    1.9% (``signoff sim`` of the code-8 reading alone over the trim bench's ten samples; the trim bench
-   of the CI run on commit 3956b19 read the same ten slopes).
+   of the CI run on commit 673b587 read the same ten slopes).
 
 Function rows decoded on a rounding edge
    The conversion bench ran every frame at code 8, untrimmed. With the centred gain the transistors
    read 65 counts for 16 cells and 34 for 8 at tt_27C_1v20, and 66 and 34 at ss_0C_1v08
-   (``signoff sim`` of the conversion bench on the circuits of commit 3956b19, frames at code 8). The column reads about one count above its endpoint line at mid-scale (INL
+   (``signoff sim`` of the conversion bench on the circuits of commit 673b587, frames at code 8). The column reads about one count above its endpoint line at mid-scale (INL
    0.25 cell), so at code 8 the 8-cell frame decodes to 8 only because 8.5 rounds to the even number,
    while the earlier design sat at the other edge (62 for 16 cells). The bench now runs every frame at
    code 6, which the trim procedure picks for the column without mismatch at tt (sweep bench), since
@@ -509,4 +509,4 @@ Settle bench stepped at 0.2 ns
    The settle deck gave only a step of 0.2 ns to ``.tran``, which ngspice also takes as the largest
    step, so the 3 us run took 15,000 points and 186 s of one core at tt_27C_1v20. With a largest step
    of 2 ns it takes 14 s and gives the same 115.8 ns to the printed digit (``signoff sim`` of the
-   settle bench at tt_27C_1v20 with each step, on the circuits of commit 3956b19).
+   settle bench at tt_27C_1v20 with each step, on the circuits of commit 673b587).

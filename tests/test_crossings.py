@@ -111,3 +111,17 @@ def test_two_lines_at_one_supply_both_stand():
     table = crossings.rows(*COMPLIANCE_ENTRY, HOT, (crossings.figures_of("compliance", "\n".join(lines)), ""))
     assert [row[3:] for row in table] == [["1.08 V", "headroom_mv 5.914", "held"],
                                           ["1.08 V", "headroom_mv -0.2", "missed: headroom_mv -0.2"]]
+
+
+def test_a_repeat_of_the_corner_supply_gives_one_row():
+    lines = ["settle ss_0C_1v08_bcs: settle_ns=112.7",
+             "settle ss_0C_1v08_bcs vdd=1.08 vdd_dig=1.08: settle_ns=112.7"]
+    entry = ("mirror_core, integrator", "settle", [], ["settle_ns"], [("settle_ns", None, 200)])
+    corner = {"process": "ss", "vdd": 1.08, "temp": 0, "res": "bcs"}
+    for order in (lines, lines[::-1]):
+        table = crossings.rows(*entry, corner, (crossings.figures_of("settle", "\n".join(order)), ""))
+        assert [row[3:] for row in table] == [["1.08 V", "settle_ns 112.7", "held"]]
+    # the same setting at another supply keeps both
+    other = ["settle ff_70C_1v32_wcs: settle_ns=126.9", "settle ff_70C_1v32_wcs vdd=1.08 vdd_dig=1.08: settle_ns=129.2"]
+    table = crossings.rows(*entry, HOT, (crossings.figures_of("settle", "\n".join(other)), ""))
+    assert [row[3:] for row in table] == [["1.08 V", "settle_ns 129.2", "held"], ["1.32 V", "settle_ns 126.9", "held"]]

@@ -111,7 +111,10 @@ def verdict(values, checks):
 
 
 def rows(block, bench, options, shown, checks, corner, result):
-    """One table row for each summary line of a bench on one corner, in order of supply."""
+    """One table row for each summary line of a bench on one corner, in order of supply.
+
+    A line that repeats another's supply and figures, as a row's own supply setting does at a corner
+    already at that supply, gives no second row."""
     lines, error = result
     condition = describe(corner) + "".join(f", {option}" for option in options if "=" in option)
     if not lines:
@@ -123,7 +126,9 @@ def rows(block, bench, options, shown, checks, corner, result):
             table.append([block, bench, condition, f"{volts:.2f} V", reason(message, error), "failed"])
             continue
         text = ", ".join(f"{name} {values[name]:.4g}" for name in shown if name in values)
-        table.append([block, bench, condition, f"{volts:.2f} V", text, verdict(values, checks)])
+        row = [block, bench, condition, f"{volts:.2f} V", text, verdict(values, checks)]
+        if row not in table:
+            table.append(row)
     return table
 
 

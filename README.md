@@ -31,18 +31,16 @@ IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL-
 
 ## Results
 
-Every figure comes from the CI run of `.ci/run` on a clean clone of commit 5e66e5c with an empty
-HOME; the run on commit 3956b19, the same circuits, gave every figure to the printed digit. The
-drawn core, mirror_core, is simulated in every bench as Magic extracts it (with its parallel fingers
-merged), and the other blocks are schematics with estimated wire loads. Each figure says
+Every figure comes from the CI run of `.ci/run` on a clean clone of commit 673b587 with an empty
+HOME. The drawn core, mirror_core, is simulated in every bench as Magic extracts it (with its parallel
+fingers merged), and the other blocks are schematics with estimated wire loads. Each figure says
 whether it comes from the transistors (extracted core and schematics, with tally_ctrl in Icarus for
 whole-column runs), from the real-number model, or from the logic alone. `signoff run
 signoff/column_tally.toml` ended SIGNOFF PASS: all 26 rows passed and all four planted faults were
 caught. The energy row is a stretch, which signoff prints but does not judge; it is not met and
 stands in `signoff/pending` as a row of the project's own. `signoff run signoff/mirror_core.toml`
-ended SIGNOFF PASS. The run on 3956b19 passed the same rows but failed its faults check on one item:
-the pending row of nmos_damping_left_out had nothing under it, because the fault was caught again
-(design notes), so the row is gone.
+ended SIGNOFF PASS. The run took more CPU than the budget of 120 core-minutes (CPU time, below), which
+also stands in `signoff/pending`.
 
 | Row | Limit | Figure | Source | Where | Run | State |
 |---|---|---|---|---|---|---|
@@ -84,29 +82,34 @@ against `cells/mirror_core.spice` (56 devices and 12 ports), and the row column_
 extracted core alone: 0.9959 (ss), 1.0004 (tt) and 1.0044 (ff) against a band of 0.99 to 1.01. The
 core is 108 um by 75 um (8,119 um2).
 
-Planted faults. In the run on 5e66e5c, nmos_damping_on_d_node was caught by the stability row (17.7
+Planted faults. In the run on 673b587, nmos_damping_on_d_node was caught by the stability row (17.7
 degrees at ss_0C_1v08), nmos_damping_left_out by the same row (42.2 degrees at sf_0C_1v08, 2.8
 degrees inside the limit), pending_write_dropped by the logic bench (183 failures), and
 pedestal_switch_off, the fault that moves a figure of the model, by the inl row at every corner (0.75
 to 1 cell against 0.5). m2_finger_on_m1_side is caught by LVS of the core. Each block's shortest
 bench at the crossings of the ranges, on the extracted core with one supply a line, is in
 `doc/crossings.rst`, with the whole column's power-up and first frame at ss_0C with 1.20 and 1.32 V
-and at ff_70C with 1.08 V: 34 rows held and none failed, in 1,169 s of CPU (`make crossings` on the
-circuits of commit 3956b19). It is not part of CI.
+and at ff_70C with 1.08 V: 34 rows held and none failed, in 1,610 s of CPU (`make crossings` on the
+circuits of commit 673b587). It is not part of CI.
 
-CPU time. The CI run on 5e66e5c took 6,339 s of user and 63 s of system time, 107 core-minutes
-against the budget of 120, and 16.8 minutes of wall time on 8 cores (sign-off alone 16.4 minutes).
-The CI run on dda3111, which changed no circuit or bench deck and gave every figure to the printed
-digit, took 6,878 s of user and 66 s of system time, 116 core-minutes, and 18.1 minutes of wall
-time; its trim bench alone took 2,294 s of ngspice CPU against 2,091 s. Earlier runs of the same
-benches took 108 to 120 core-minutes, so the budget is met with little to spare. Of that run, the trim bench took 2,091 s of ngspice CPU over its 10 samples (four samples
-read twice), the transistor sweep 1,314 s (its block runs 60 s, its three whole-column runs of 4 to
-0, 10 to 5 and 16 to 11 cells 259, 436 and 559 s), and the sweep's block runs 326 s over the five
-corners. A frame costs what its counting cycles cost: the conversion bench's power-up wait and four
-frames took 261 s of one core at tt_27C_1v20 (57 s a frame, `signoff sim` with one core, on commit
-25443ab), and the run of 16 to 11 cells, 6.3 frames of long counts, 559 s (89 s a frame). The 60 s
-budget is therefore met on the conversion bench's mix of frames and missed by frames that count 40
-or more. The longest serial chain, the transistor sweep, took 12 minutes of wall time.
+CPU time. The CI run on 673b587 took 12,866 s of user and 84 s of system time, 216 core-minutes, and
+33.2 minutes of wall time on 8 cores (sign-off alone 32.5 minutes): over the budget of 120
+core-minutes, which stands in `signoff/pending`. On a CI machine of 2 cores as fast as these the run
+would need at least 108 minutes of its 120. Like decks take about twice the CPU on the machine
+of this run as on the machine of the earlier CI runs: the sweep's block runs took 132 to 142 s a
+corner here against about 60 s in the CI run on 110e38e (108 core-minutes), for the same comparator
+deck and a mirror deck that differs by the core's VDDA track, and the whole-column run of 16 to 11
+cells took 1,110 s of ngspice CPU against 527 s. A profile of one whole-column run (perf over the
+first 90 s of the trim bench's code-8 reading of sample 3) puts 59% of its time in the PSP model's
+evaluation and another 16% in the maths library's pow, log and exp; with KLU in place of ngspice's
+sparse solver the whole reading took 254.7 s of one core against 251.8 s (the two run side by side
+with nothing else). The time goes with the transistors and the time points, not the solver. Of the
+run on 673b587, the trim bench took 4,163 s of ngspice CPU over its 10 samples (five read twice),
+the transistor sweep 2,583 s (its block runs 143 s, its three whole-column runs of 4 to 0, 10 to 5
+and 16 to 11 cells 497, 833 and 1,110 s, run side by side), and the sweep's block runs 684 s over
+the five corners. A frame of long counts took 176 s of one core (the run of 16 to 11 cells, 6.3
+frames) against the plan's 60 s, and the longest serial chain, the transistor sweep's block runs and
+its run of 16 to 11 cells, 24 minutes of wall time against the plan's 15.
 
 ## Tools
 
