@@ -17,6 +17,8 @@ CODES = range(16)
 CODE_START = 8
 GRAY_FROM_START = (9, 11, 10, 14, 15, 13, 12, 4, 5, 7, 6, 2, 3, 1, 0)
 IREF = 100e-9
+# both block decks ramp VDDA and VDD from 0 V over this time, after which their record is checked
+SUPPLY_RAMP_S = 1e-6
 # INT above VR at which the block runs hold both mirror outputs; the model's ratios are given at MIDDLE
 LEVELS = (0.0, 0.1, 0.2, 0.3, 0.45)
 MIDDLE = 0.2
@@ -132,8 +134,8 @@ def mirror_deck(header, netlist, kit, vdd, vdd_dig):
              ".option method=gear reltol=1e-4 rshunt=1e12",
              "",
              "* supplies",
-             f"vdda vdda 0 pwl(0 0 1u {vdd})",
-             f"vdd vdd 0 pwl(0 0 1u {vdd_dig})",
+             f"vdda vdda 0 pwl(0 0 {SUPPLY_RAMP_S:g} {vdd})",
+             f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP_S:g} {vdd_dig})",
              "",
              "* bench current source: 10 GOhm output resistance, 2 pF of pin and cable",
              f"vbench bench 0 {vdd}",
@@ -190,7 +192,7 @@ def mirror_deck(header, netlist, kit, vdd, vdd_dig):
               "",
               ".control",
               "set num_threads=1",
-              "save i(vcells) i(vpedestal) i(vreference) i(voutp) i(voutn) v(vdda) v(vr) v(vrst)",
+              "save i(vcells) i(vpedestal) i(vreference) i(voutp) i(voutn) v(vdda) v(vdd) v(vr) v(vrst)",
               "run",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -199,10 +201,11 @@ def mirror_deck(header, netlist, kit, vdd, vdd_dig):
               "let reference = i(vreference)",
               "let outp = i(voutp)",
               "let outn = i(voutn)",
-              "let supply = v(vdda)",
+              "let supply_analog = v(vdda)",
+              "let supply_logic = v(vdd)",
               "let vr_level = v(vr)",
               "let vrst_level = v(vrst)",
-              "wrdata mirror.txt cells pedestal reference outp outn supply vr_level vrst_level",
+              "wrdata mirror.txt cells pedestal reference outp outn supply_analog supply_logic vr_level vrst_level",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -239,8 +242,8 @@ def comparator_deck(header, netlist, kit, vdd, vdd_dig):
              ".option method=gear reltol=1e-4 rshunt=1e12 itl4=200 cshunt=1e-18",
              "",
              "* supplies",
-             f"vdda vdda 0 pwl(0 0 1u {vdd})",
-             f"vdd vdd 0 pwl(0 0 1u {vdd_dig})",
+             f"vdda vdda 0 pwl(0 0 {SUPPLY_RAMP_S:g} {vdd})",
+             f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP_S:g} {vdd_dig})",
              "",
              "* clock through the macro's gate, held high until a cycle before the first segment",
              f"vclk clk_source 0 pulse(0 {vdd_dig} 0 0.5n 0.5n 49.5n 100n)",
@@ -266,15 +269,16 @@ def comparator_deck(header, netlist, kit, vdd, vdd_dig):
              "",
              ".control",
              "set num_threads=1",
-             "save v(inp) v(vr) v(out) v(cmpclk) v(vdda)",
+             "save v(inp) v(vr) v(out) v(cmpclk) v(vdda) v(vdd)",
              "run",
              "set wr_singlescale",
              "set wr_vecnames",
              "let input = v(inp) - v(vr)",
              "let output = v(out)",
              "let clock = v(cmpclk)",
-             "let supply = v(vdda)",
-             "wrdata comparator.txt input output clock supply",
+             "let supply_analog = v(vdda)",
+             "let supply_logic = v(vdd)",
+             "wrdata comparator.txt input output clock supply_analog supply_logic",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -292,7 +296,7 @@ def window_average(time, signal, start, stop):
     return float(np.trapezoid(np.interp(points, time, signal), points) / (stop - start))
 
 
-def state_averages(table, states, names=("cells", "pedestal", "reference", "outp", "outn", "supply",
+def state_averages(table, states, names=("cells", "pedestal", "reference", "outp", "outn", "supply_analog",
                                           "vr_level", "vrst_level")):
     """One {name: mean} for each state, which fails if a current that the model takes from the state
     still moves at its end.
@@ -335,7 +339,7 @@ def mirror_parameters(averages, states, iref=IREF):
 
     zero = at[(0, CODE_START, MIDDLE)]
     pedestal = zero["pedestal"]
-    parameters = {"vr_fraction": zero["vr_level"] / zero["supply"],
+    parameters = {"vr_fraction": zero["vr_level"] / zero["supply_analog"],
                   "vrst_offset_v": zero["vrst_level"] - zero["vr_level"],
                   "pedestal_units": pedestal / iref,
                   "reference_units": zero["reference"] / iref,
@@ -527,17 +531,16 @@ def block_runs(environment):
 
     states = schedule()
     table = measure.read_table(folder / "mirror.txt")
+    runs.check_supplies(table, environment.vdd, environment.vdd_dig, SUPPLY_RAMP_S)
     averages = state_averages(table, states)
-    supply = averages[0]["supply"]
-    if abs(supply - environment.vdd) > 1e-3:
-        raise ValueError(f"the mirror run held VDDA at {supply:.4f} V, not {environment.vdd} V")
     parameters = mirror_parameters(averages, states)
     parameters.update(frame_charges(table, averages, states, parameters))
     print("frames, extra charge in unit-cycles: " + ", ".join(
         f"{cells} cells column {parameters[f'column_extra_{cells}']:+.3f} NMOS {parameters[f'nmos_extra_{cells}']:+.3f}"
         for cells in FRAME_CELLS), flush=True)
-    offset, contradictions = comparator_offset(measure.read_table(folder / "comparator.txt"), environment.vdd,
-                                               environment.vdd_dig)
+    comparator = measure.read_table(folder / "comparator.txt")
+    runs.check_supplies(comparator, environment.vdd, environment.vdd_dig, SUPPLY_RAMP_S)
+    offset, contradictions = comparator_offset(comparator, environment.vdd, environment.vdd_dig)
     parameters["comparator_offset_v"] = offset
     print(f"comparator: offset {offset * 1e3:.3f} mV at the count's slope, {contradictions} decisions "
           "off that threshold", flush=True)

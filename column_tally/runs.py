@@ -7,6 +7,8 @@ import subprocess
 import time
 from pathlib import Path
 
+import numpy as np
+
 from . import frames, measure, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -145,11 +147,18 @@ def ngspice(path, log, label):
     return cpu
 
 
-def check_supplies(table, vdd, vdd_dig, tolerance=1e-3):
-    """Raise unless the recorded VDDA (supply_analog) and VDD (supply_logic) held the corner's levels."""
+def check_supplies(table, vdd, vdd_dig, settled_from=0.0, tolerance=1e-3):
+    """Raise unless the recorded VDDA (supply_analog) and VDD (supply_logic) held the corner's levels,
+    at every sample from settled_from seconds on (the end of a deck's supply ramp, where it has one)."""
+    kept = slice(None)
+    if settled_from > 0:
+        (time,) = measure.need(table, "time")
+        kept = np.asarray(time, float) >= settled_from
+        if not np.any(kept):
+            raise ValueError(f"the record ends before {settled_from:g} s, where its supplies have settled")
     for name, level, what in (("supply_analog", vdd, "VDDA"), ("supply_logic", vdd_dig, "VDD")):
         (values,) = measure.need(table, name)
-        worst = max(values, key=lambda value: abs(value - level))
+        worst = max(np.asarray(values, float)[kept], key=lambda value: abs(value - level))
         if abs(worst - level) > tolerance:
             raise ValueError(f"the run held {what} at {worst:.4f} V, not the corner's {level:g} V")
 

@@ -429,9 +429,10 @@ each finding, its fix and the test or run that covers it.
        1.2 V under that corner's name.
      - serious
      - The bench file no longer sets the supplies, each run writes the corner's supplies last, and
-       every whole-column run and the conversion bench check the recorded VDDA and VDD against the
-       corner's.
-     - ``tests/test_runs.py``; every whole-column run of CI.
+       every whole-column run, the conversion bench and both block runs of the model (from the end of
+       their supply ramp) check the recorded VDDA and VDD against the corner's with one check.
+     - ``tests/test_runs.py`` and ``tests/test_model_extraction.py``; every whole-column run and
+       block run of CI.
    * - T5
      - At ss_0C_1v08 with both supplies at 1.20 V the whole column stopped at 1.86 ns on "timestep too
        small" (node iref).

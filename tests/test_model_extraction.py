@@ -19,7 +19,7 @@ def known_column(state):
     outp = ratio * (cells + pedestal) * (1 - 0.02 * (state.level - model.MIDDLE) / 0.45)
     outn = 1.01 * reference * (1 + 0.04 * (state.level - model.MIDDLE) / 0.45)
     return {"cells": cells, "pedestal": pedestal, "reference": reference, "outp": outp, "outn": outn,
-            "supply": 1.2, "vr_level": 0.384, "vrst_level": 0.3835}
+            "supply_analog": 1.2, "vr_level": 0.384, "vrst_level": 0.3835}
 
 
 def test_parameters_come_back_from_a_known_column():
@@ -113,7 +113,7 @@ def record(states, signal):
     index = np.maximum(index, 0)
     into = np.maximum(time - np.array([model.state_start(i) for i in index]), 0)
     table = {"time": time}
-    for name in ("cells", "pedestal", "reference", "outp", "outn", "supply", "vr_level", "vrst_level"):
+    for name in ("cells", "pedestal", "reference", "outp", "outn", "supply_analog", "vr_level", "vrst_level"):
         table[name] = np.array([signal(name, states[i], t) for i, t in zip(index, into)])
     return table
 
@@ -242,3 +242,13 @@ def test_frame_counts_read_the_testbench_and_fail_on_a_gap():
         model.frame_counts(output.replace("count 64 ovf 0", "count 127 ovf 1"), [16, 0])
     with pytest.raises(ValueError, match="ran 0 cells, not 4"):
         model.frame_counts(output, [16, 4])
+
+
+@pytest.mark.parametrize("deck", [model.mirror_deck, model.comparator_deck])
+def test_block_decks_record_both_supplies_after_their_ramp(deck):
+    text = deck("header.spice", "cells.spice", "kit.spice", 1.08, 1.32)
+    assert f"vdda vdda 0 pwl(0 0 {model.SUPPLY_RAMP_S:g} 1.08)" in text
+    assert f"vdd vdd 0 pwl(0 0 {model.SUPPLY_RAMP_S:g} 1.32)" in text
+    assert "let supply_analog = v(vdda)" in text and "let supply_logic = v(vdd)" in text
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata "))
+    assert wrdata.endswith("supply_analog supply_logic") or " supply_analog supply_logic " in wrdata

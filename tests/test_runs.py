@@ -160,3 +160,33 @@ def test_missing_supply_record_fails():
     del table["supply_logic"]
     with pytest.raises(ValueError, match="lacks supply_logic"):
         runs.check_supplies(table, 1.08, 1.08)
+
+
+def ramped(level, points=21, ramp=1e-6):
+    """Supplies that rise from 0 V to level over ramp seconds, then hold, over 2 ramps."""
+    time = np.linspace(0, 2 * ramp, points)
+    values = np.minimum(time / ramp, 1.0) * level
+    return {"time": time, "supply_analog": values.copy(), "supply_logic": values.copy()}
+
+
+def test_supplies_are_checked_from_the_end_of_the_ramp():
+    table = ramped(1.08)
+    runs.check_supplies(table, 1.08, 1.08, settled_from=1e-6)
+    # the ramp itself is off the corner, so a check from 0 s fails on it
+    with pytest.raises(ValueError, match="VDDA at 0.0000 V"):
+        runs.check_supplies(table, 1.08, 1.08)
+    # a sag after the ramp fails, in either supply
+    for name, what in (("supply_analog", "VDDA"), ("supply_logic", "VDD")):
+        sagged = ramped(1.08)
+        sagged[name][-3] = 1.05
+        with pytest.raises(ValueError, match=f"{what} at 1.0500 V"):
+            runs.check_supplies(sagged, 1.08, 1.08, settled_from=1e-6)
+
+
+def test_supplies_settled_after_the_record_or_without_time_fail():
+    with pytest.raises(ValueError, match="ends before"):
+        runs.check_supplies(ramped(1.08), 1.08, 1.08, settled_from=5e-6)
+    table = ramped(1.08)
+    del table["time"]
+    with pytest.raises(ValueError, match="lacks time"):
+        runs.check_supplies(table, 1.08, 1.08, settled_from=1e-6)
