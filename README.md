@@ -32,16 +32,16 @@ IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL-
 ## Results
 
 Every figure comes from the CI run of `.ci/run` on a clean clone of commit 673b587 with an empty
-HOME. The drawn core, mirror_core, is simulated in every bench as Magic extracts it (with its parallel
-fingers merged), and the other blocks are schematics with estimated wire loads. Each figure says
-whether it comes from the transistors (extracted core and schematics, with tally_ctrl in Icarus for
-whole-column runs), from the real-number model, or from the logic alone. `signoff run
+HOME. The drawn core, mirror_core, is simulated in every bench as Magic extracts it (with its
+parallel fingers merged), and the other blocks are schematics with estimated wire loads. Each figure
+says whether it comes from the transistors (extracted core and schematics, with tally_ctrl in Icarus
+for whole-column runs), from the real-number model, or from the logic alone. `signoff run
 signoff/column_tally.toml` ended SIGNOFF PASS: all 26 rows passed and all four planted faults were
 caught. The energy row is a stretch, which signoff prints but does not judge; it is not met and
 stands in `signoff/pending` as a row of the project's own. `signoff run signoff/mirror_core.toml`
-ended SIGNOFF PASS. The CI run on eb8a250 ended the same, with every figure to the printed digit.
-Both runs took more CPU than the budget of 120 core-minutes (CPU time, below), which also stands in
-`signoff/pending`.
+ended SIGNOFF PASS. The CI runs on eb8a250 and 42e0d02 ended the same, with every figure to the
+printed digit. All three runs took more CPU than the budget of 120 core-minutes (CPU time, below),
+which also stands in `signoff/pending`.
 
 | Row | Limit | Figure | Source | Where | Run | State |
 |---|---|---|---|---|---|---|
@@ -97,23 +97,25 @@ CPU time. The CI run on 673b587 took 12,866 s of user and 84 s of system time, 2
 33.2 minutes of wall time on 8 cores (sign-off alone 32.5 minutes): over the budget of 120
 core-minutes, which stands in `signoff/pending`. The CI run on eb8a250, which changed only the
 crossings generator, its test and the docs, gave every figure to the printed digit and took 13,732 s
-of user and 88 s of system time, 230 core-minutes, and 35.4 minutes of wall time. On a CI machine of
-2 cores as fast as these the run would need at least 108 to 115 minutes of its 120. Like decks take
-about twice the CPU on the machine of this run as on the machine of the earlier CI runs: the sweep's
-block runs took 132 to 142 s a corner here against about 60 s in the CI run on 110e38e (108
-core-minutes), for the same comparator deck and a mirror deck that differs by the core's VDDA track,
-and the whole-column run of 16 to 11 cells took 1,110 s of ngspice CPU against 527 s. A profile of
-one whole-column run (perf over the first 90 s of the trim bench's code-8 reading of sample 3) puts
-59% of its time in the PSP model's evaluation and another 16% in the maths library's pow, log and
-exp; with KLU in place of ngspice's sparse solver the whole reading took 254.7 s of one core against
-251.8 s (the two run side by side with nothing else). The time goes with the transistors and the
-time points, not the solver. Of the run on 673b587, the trim bench took 4,163 s of ngspice CPU over
-its 10 samples (five read twice), the transistor sweep 2,583 s (its block runs 143 s, its three
-whole-column runs of 4 to 0, 10 to 5 and 16 to 11 cells 497, 833 and 1,110 s, run side by side), and
-the sweep's block runs 684 s over the five corners. A frame of long counts took 176 s of one core
-(the run of 16 to 11 cells, 6.3 frames) against the plan's 60 s, and the longest serial chain, the
-transistor sweep's block runs and its run of 16 to 11 cells, 24 minutes of wall time against the
-plan's 15.
+of user and 88 s of system time, 230 core-minutes, and 35.4 minutes of wall time. The CI run on
+42e0d02, which added only a check of both supplies to the model's block runs, gave every figure to
+the printed digit and took 13,994 s of user and 88 s of system time, 235 core-minutes, and 35.5
+minutes of wall time. On a CI machine of 2 cores as fast as these the run would need at least 108 to
+118 minutes of its 120. Like decks take about twice the CPU on the machine of this run as on the
+machine of the earlier CI runs: the sweep's block runs took 132 to 142 s a corner here against about
+60 s in the CI run on 110e38e (108 core-minutes), for the same comparator deck and a mirror deck
+that differs by the core's VDDA track, and the whole-column run of 16 to 11 cells took 1,110 s of
+ngspice CPU against 527 s. A profile of one whole-column run (perf over the first 90 s of the trim
+bench's code-8 reading of sample 3) puts 59% of its time in the PSP model's evaluation and another
+16% in the maths library's pow, log and exp; with KLU in place of ngspice's sparse solver the whole
+reading took 254.7 s of one core against 251.8 s (the two run side by side with nothing else). The
+time goes with the transistors and the time points, not the solver. Of the run on 673b587, the trim
+bench took 4,163 s of ngspice CPU over its 10 samples (five read twice), the transistor sweep 2,583
+s (its block runs 143 s, its three whole-column runs of 4 to 0, 10 to 5 and 16 to 11 cells 497, 833
+and 1,110 s, run side by side), and the sweep's block runs 684 s over the five corners. A frame of
+long counts took 176 s of one core (the run of 16 to 11 cells, 6.3 frames) against the plan's 60 s,
+and the longest serial chain, the transistor sweep's block runs and its run of 16 to 11 cells, 24
+minutes of wall time against the plan's 15.
 
 ## Tools
 
