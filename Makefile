@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/column_tally.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all rtl layout extracted layout-png plots flow generated test conversion sizing crossings signoff clean
+.PHONY: all rtl layout extracted layout-png plots flow generated test conversion sizing crossings decode signoff clean
 
 all: rtl extracted
 
@@ -64,6 +64,11 @@ sizing:
 # the ranges, outside CI, two runs at a time; writes doc/crossings.rst
 crossings: rtl extracted
 	$(PYTHON) tools/crossings/run.py
+
+# each of the trim bench's mismatch samples trimmed, converted at 0 to 16 cells and decoded, outside CI,
+# five samples at a time; writes doc/decode.rst
+decode: rtl extracted
+	$(PYTHON) tools/decode/run.py
 
 signoff: rtl extracted
 	signoff run signoff/mirror_core.toml

@@ -11,9 +11,9 @@
 .param iu=100n
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
-* INT is reset to VRST, pulled about 10 mV below VR by OUTN for two cycles, then charged
-* by 4 nA plus what the output resistance adds (about 12 nA in all), so it climbs about
-* 0.15 mV a cycle across VR.
+* INT and VREF are reset to VRST, INT is pulled about 10 mV below VREF by OUTN for two
+* cycles, then charged by 4 nA plus what the output resistance adds (about 12 nA in all), so
+* it climbs about 0.15 mV a cycle across VREF.
 
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
@@ -38,10 +38,10 @@ rin outn 0 100meg
 cin outn 0 50f
 
 xvr vr vrst vdmp vdda 0 vr_ref
-xint outp outn chg dis rst vrst vdmp int vdda 0 integrator
-xcmp int vr clk out vdda_comp 0 comparator
+xint outp outn chg dis rst vrst vdmp int vref vdda 0 integrator
+xcmp int vref clk out vdda_comp 0 comparator
 
-.save v(int) v(vr) v(clk) v(out) v(vdda) i(vcomp)
+.save v(int) v(vref) v(clk) v(out) v(vdda) i(vcomp)
 .tran 1n 16u
 
 .control
@@ -54,7 +54,7 @@ let t_open = t_flip - 50e-9
 meas tran t_edge when v(clk)=half fall=1 td=$&t_open
 let t_before = t_edge - 1e-9
 meas tran int_edge find v(int) at=$&t_before
-meas tran vr_edge find v(vr) at=$&t_before
+meas tran vr_edge find v(vref) at=$&t_before
 let offset_mv = 1000*(int_edge - vr_edge)
 let delay_ns = 1e9*(t_flip - t_edge)
 
@@ -65,8 +65,8 @@ let t_ramp = t_edge - 205e-9
 meas tran int_reset find v(int) at=$&t_reset
 meas tran int_eval find v(int) at=$&t_eval
 meas tran int_ramp find v(int) at=$&t_ramp
-meas tran vr_reset find v(vr) at=$&t_reset
-meas tran vr_eval find v(vr) at=$&t_eval
+meas tran vr_reset find v(vref) at=$&t_reset
+meas tran vr_eval find v(vref) at=$&t_eval
 let ramp_mv = 1000*(int_reset - int_ramp)
 let kick_inp_mv = 1000*(int_reset - int_eval) + ramp_mv/2
 let kick_inn_mv = 1000*(vr_reset - vr_eval)

@@ -8,17 +8,17 @@ column-tally conversion: a pattern written in the power-up wait, then back-to-ba
 
 .control
 set num_threads=1
-* INT and VR only for the datasheet's curve, the supplies for the post's check of the corner
+* INT and VREF for the zero-cell residue and the datasheet's curve, the supplies for the post's check of the corner
 save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(valid) v(ovf) i(vdda)
-+ v(xdut.xcol.int) v(xdut.xcol.vr) v(vdda) v(vdd)
++ v(xdut.xcol.int) v(xdut.xcol.vref) v(vdda) v(vdd)
 run
 set wr_singlescale
 set wr_vecnames
 let i_vdda = i(vdda)
 let int = v(xdut.xcol.int)
-let vr = v(xdut.xcol.vr)
+let reference = v(xdut.xcol.vref)
 let supply_analog = v(vdda)
 let supply_logic = v(vdd)
-wrdata conversion.txt count0 count1 count2 count3 count4 count5 count6 valid ovf i_vdda int vr supply_analog supply_logic
+wrdata conversion.txt count0 count1 count2 count3 count4 count5 count6 valid ovf i_vdda int reference supply_analog supply_logic
 .endc
 .end

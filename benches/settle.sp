@@ -34,7 +34,7 @@ xvr vr vrst vdmp vdda 0 vr_ref
 xref rwlh rblr rbl vdda 0 ref_bank
 xtrim trim3 trim2 trim1 trim0 vbp tg3 tg2 tg1 tg0 vdda 0 trim_switch
 xcore rbl rblr outp_core outn vbp vbn tg3 tg2 tg1 tg0 vdda 0 mirror_core
-xint outp outn chg dis rst vrst vdmp int vdda 0 integrator
+xint outp outn chg dis rst vrst vdmp int vref vdda 0 integrator
 
 * column output current, measured on its way to the VRST dump
 vout_p outp_core outp 0
@@ -160,6 +160,7 @@ cw_rwlref rwlref 0 6f
 cw_outp outp_core 0 8f
 cw_outn outn 0 8f
 cw_int int 0 10f
+cw_vref vref 0 10f
 cw_vr vr 0 10f
 cw_vrst vrst 0 10f
 cw_vdmp vdmp 0 10f

@@ -4,7 +4,6 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../cells/vr_buffer.spice
 .include ../cells/vr_ref.spice
-.include ../cells/comparator.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4
 
@@ -12,11 +11,9 @@
 vidle vdda_idle 0 {vdd}
 vsink vdda_sink 0 {vdd}
 vsource vdda_source 0 {vdd}
-vcomp vdda_comp 0 {vdd}
 
-* idle, VR loaded by the comparator held in reset
+* idle, VR loaded by the two buffers alone
 xidle vr_idle vrst_idle vdmp_idle vdda_idle 0 vr_ref
-xcomp vrst_idle vr_idle vdda_comp out_idle vdda_comp 0 comparator
 
 * VDMP sinking the column dump of 17 units
 xsink vr_sink vrst_sink vdmp_sink vdda_sink 0 vr_ref

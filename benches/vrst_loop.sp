@@ -11,8 +11,8 @@
 
 * Each buffer follows VR with unity feedback, so the loop gain is T = H/(1 - H),
 * where H is VRST (or VDMP) over VR with VR driven from outside. VRST is
-* loaded by INT with RST closed and by nothing but the open switch with RST
-* open; VDMP takes both dumps (CHG and DIS low), with 1 or 17 units from OUTP.
+* loaded by INT and VREF with RST closed and by nothing but the open switches
+* with RST open; VDMP takes both dumps (CHG and DIS low), with 1 or 17 units from OUTP.
 
 vdda vdda 0 {vdd}
 vhigh high 0 {vdd}
@@ -30,28 +30,30 @@ cin outn 0 50f
 * RST closed, 0 cells (1 unit from OUTP)
 vrc0 vrc0 0 dc {0.32*vdd} ac 1
 xrc0 vrc0 vstc0 vdmc0 vdda 0 vr_ref
-xic0 opc0 onc0 0 0 high vstc0 vdmc0 intc0 vdda 0 integrator
+xic0 opc0 onc0 0 0 high vstc0 vdmc0 intc0 refc0 vdda 0 integrator
 xdc0 opc0 onc0 vdda dumps units=1
 
 * RST closed, 16 cells
 vrc16 vrc16 0 dc {0.32*vdd} ac 1
 xrc16 vrc16 vstc16 vdmc16 vdda 0 vr_ref
-xic16 opc16 onc16 0 0 high vstc16 vdmc16 intc16 vdda 0 integrator
+xic16 opc16 onc16 0 0 high vstc16 vdmc16 intc16 refc16 vdda 0 integrator
 xdc16 opc16 onc16 vdda dumps units=17
 
 * RST open, 0 cells
 vro0 vro0 0 dc {0.32*vdd} ac 1
 xro0 vro0 vsto0 vdmo0 vdda 0 vr_ref
-xio0 opo0 ono0 0 0 0 vsto0 vdmo0 into0 vdda 0 integrator
+xio0 opo0 ono0 0 0 0 vsto0 vdmo0 into0 refo0 vdda 0 integrator
 xdo0 opo0 ono0 vdda dumps units=1
 rint0 into0 0 1g
+rref0 refo0 0 1g
 
 * RST open, 16 cells
 vro16 vro16 0 dc {0.32*vdd} ac 1
 xro16 vro16 vsto16 vdmo16 vdda 0 vr_ref
-xio16 opo16 ono16 0 0 0 vsto16 vdmo16 into16 vdda 0 integrator
+xio16 opo16 ono16 0 0 0 vsto16 vdmo16 into16 refo16 vdda 0 integrator
 xdo16 opo16 ono16 vdda dumps units=17
 rint16 into16 0 1g
+rref16 refo16 0 1g
 
 .control
 ac dec 40 10 100meg

@@ -45,10 +45,11 @@ cin outn 0 50f
 
 * read-out as in the column netlist, the comparator loaded by the logic's input cell
 xvr vr vrst vdmp vdda 0 vr_ref
-xint outp outn chg dis rst vrst vdmp int vdda 0 integrator
-xcmp int vr cmpclk out vdda 0 comparator
+xint outp outn chg dis rst vrst vdmp int vref vdda 0 integrator
+xcmp int vref cmpclk out vdda 0 comparator
 xlogic cmp out vdd 0 sg13g2_inv_1
 cw_int int 0 10f
+cw_vref vref 0 10f
 cw_vr vr 0 10f
 cw_vrst vrst 0 10f
 cw_vdmp vdmp 0 10f
@@ -67,7 +68,7 @@ vdd vdd 0 {vdd_dig}
 
 .control
 set num_threads=1
-save v(int) v(vr) v(vrst) v(chg) v(cmpclk) v(out) v(vdda) v(vdd)
+save v(int) v(vref) v(vr) v(vrst) v(chg) v(cmpclk) v(out) v(vdda) v(vdd)
 
 * end at the first decision below the threshold
 stop when time > 1.9u when v(out) < 0.45
@@ -76,7 +77,7 @@ run
 set wr_singlescale
 set wr_vecnames
 let int = v(int)
-let reference = v(vr)
+let reference = v(vref)
 let vrst = v(vrst)
 let vr = v(vr)
 let charge = v(chg)

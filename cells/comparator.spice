@@ -3,15 +3,15 @@
 .subckt comparator INP INN CLK OUT VDDA VSS
 
 * tail and input pair
-XMT tail CLK VDDA VDDA sg13_lv_pmos w=0.3u l=2u $ weak tail keeps the pair near weak inversion, so the latch offset is divided by a high gm/ID
-XM1 dp INP tail VDDA sg13_lv_pmos w=6u l=1u $ 6 um2 each, 1.3 mV of pair offset
-XM2 dn INN tail VDDA sg13_lv_pmos w=6u l=1u $ pair with XM1
+XMT tail CLK VDDA VDDA sg13_lv_pmos w=0.6u l=2u $ weak tail keeps the pair near weak inversion, so the latch offset is divided by a high gm/ID; decides 0.5 mV within 27 ns at ss_0C_1v08
+XM1 dp INP tail VDDA sg13_lv_pmos w=24u l=2u $ 48 um2 each: with the latch, 0.57 mV of offset one sigma (0.11 count), for 4 uW while clocked
+XM2 dn INN tail VDDA sg13_lv_pmos w=24u l=2u $ pair with XM1
 
 * latch
-XM3 op on dp VDDA sg13_lv_pmos w=1u l=0.5u $ 0.5 um2 latch devices, about 1 mV each side referred to the input
-XM4 on op dn VDDA sg13_lv_pmos w=1u l=0.5u $ pair with XM3
-XM5 op on VSS VSS sg13_lv_nmos w=1u l=0.5u $ same 0.5 um2 as XM3, so the NMOS half adds no more offset than the PMOS half
-XM6 on op VSS VSS sg13_lv_nmos w=1u l=0.5u $ pair with XM5
+XM3 op on dp VDDA sg13_lv_pmos w=3u l=1u $ 3 um2 latch devices, sized for matching beside the pair
+XM4 on op dn VDDA sg13_lv_pmos w=3u l=1u $ pair with XM3
+XM5 op on VSS VSS sg13_lv_nmos w=3u l=1u $ same 3 um2 as XM3, so the NMOS half adds no more offset than the PMOS half
+XM6 on op VSS VSS sg13_lv_nmos w=3u l=1u $ pair with XM5
 
 * reset while CLK is high
 XR1 dp CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small reset switches, 50 ns to clear

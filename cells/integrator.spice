@@ -1,6 +1,6 @@
 * integrator
 
-.subckt integrator OUTP OUTN CHG DIS RST VRST VDMP INT VDDA VSS
+.subckt integrator OUTP OUTN CHG DIS RST VRST VDMP INT VREF VDDA VSS
 
 * integrating capacitor
 XC INT VSS cap_cmim w=72.9u l=72.9u $ 7.98 pF, the largest single device under the kit's 8 pF limit
@@ -26,5 +26,13 @@ XDD OUTN disb VDMP VSS sg13_lv_nmos w=1u l=0.13u $ same dump switch as the colum
 * reset
 XRN INT RST VRST VSS sg13_lv_nmos w=1u l=0.13u $ 8 pF settles in about 50 ns near VR
 XRP INT rstb VRST VDDA sg13_lv_pmos w=2u l=0.13u $ clears INT from the top of the window at power-up
+
+* comparator reference, sampled from VRST with INT
+* VREF copies INT's capacitor and reset switch, so both hold the level of VRST at the instant RST
+* opens, with equal injected charge, and the buffer's offset and noise leave the count. The comparator
+* sees alike capacitance on both inputs, so its kickback stays common mode.
+XCREF VREF VSS cap_cmim w=72.9u l=72.9u $ same device as XC
+XRRN VREF RST VRST VSS sg13_lv_nmos w=1u l=0.13u $ same switch as XRN
+XRRP VREF rstb VRST VDDA sg13_lv_pmos w=2u l=0.13u $ same switch as XRP
 
 .ends integrator

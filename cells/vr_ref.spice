@@ -3,7 +3,7 @@
 .subckt vr_ref VR VRST VDMP VDDA VSS
 
 * divider, 17 units over 8
-XRT1 VDDA rt1 VSS rhigh w=0.5u l=16u $ 47 kOhm unit, 25 units draw 1 uA at 1.2 V and settle VR in 2 us
+XRT1 VDDA rt1 VSS rhigh w=0.5u l=16u $ 47 kOhm unit, 25 units draw 1 uA at 1.2 V; VR follows a 1 us supply ramp within 0.25 mV
 XRT2 rt1 rt2 VSS rhigh w=0.5u l=16u $ unit as XRT1
 XRT3 rt2 rt3 VSS rhigh w=0.5u l=16u $ unit as XRT1
 XRT4 rt3 rt4 VSS rhigh w=0.5u l=16u $ unit as XRT1
@@ -29,18 +29,14 @@ XRB6 rb5 rb6 VSS rhigh w=0.5u l=16u $ unit as XRT1
 XRB7 rb6 rb7 VSS rhigh w=0.5u l=16u $ unit as XRT1
 XRB8 rb7 VSS VSS rhigh w=0.5u l=16u $ unit as XRT1
 
-* VR hold capacitor
-* INT carries 8 pF, so VR gets the same to keep the comparator's kickback common mode.
-XCR VR VSS cap_cmim w=72.9u l=72.9u $ 7.98 pF, the same device as INT, under the 8 pF limit
-
 * bias current from VDDA
 XRS PB VSS VSS rhigh w=0.5u l=760u $ 2.25 MOhm, 0.33 uA at tt, 0.20 uA at ss_0C_1v08
 XMB PB PB VDDA VDDA sg13_lv_pmos w=2u l=2u ng=2 $ two units of the bias mirror, shared by both buffers
 
-* two like buffers of VR (vr_buffer): VRST resets INT and carries no other load, so INT starts
-* each frame at VR; VDMP holds both dump nodes near VR and takes their 1 to 17 units, so their
-* steps never reach INT
-XBRST VR VRST PB VDDA VSS vr_buffer $ 8 pF of INT with RST closed
+* two like buffers of VR (vr_buffer): VRST resets INT and the comparator's reference VREF together
+* and carries no other load; VDMP holds both dump nodes near VR and takes their 1 to 17 units, so
+* their steps never reach INT
+XBRST VR VRST PB VDDA VSS vr_buffer $ 16 pF of INT and VREF with RST closed
 XBDMP VR VDMP PB VDDA VSS vr_buffer $ the dumps of OUTP and OUTN
 
 .ends vr_ref

@@ -96,29 +96,30 @@ def frame_window(plan, index):
 # The comparator decides at each falling edge of the count, half a period after the rising edge that
 # the counter counts on, so a crossing just after the pedestal's fourth decision reads a residue of 0.
 DECISION_PHASE = 0.5
-# The comparator reads INT as it stands 1.9 to 2.9 ns after the falling edge of CLK, about 0.024 count.
-# Copies of the comparator behind the macro's clock gate, each with INT falling through VR at the
-# count's slope 1 ns later than the last, read a crossing 1.9 ns after an edge as already below and one
-# 2.9 ns after it as above, at tt_27C_1v20 and at ff_70C_1v32.
-DECISION_DELAY = 2.4e-9
+# The comparator reads INT as it stands about 6 ns after the falling edge of CLK, 0.06 count. Copies of
+# the comparator behind the macro's clock gate, each with its input falling through its reference at the
+# count's slope 1 ns later than the last, read a crossing 5.6 ns after an edge as already below and one
+# 6.6 ns after it as above at tt_27C_1v20; the same step lies at 4.2 ns at ff_70C_1v32 and 9.0 ns at
+# ss_0C_1v08, within AGREEMENT_COUNTS of this value.
+DECISION_DELAY = 6.1e-9
 # Accept a residue this far outside the count it should give, because the comparator's kickback moves
-# INT against VR by about 0.2 mV, 0.04 count, for a few ns after each decision edge.
+# INT against VREF by about 0.2 mV, 0.04 count, for a few ns after each decision edge.
 AGREEMENT_COUNTS = 0.05
 
 
 def residue(table, plan, index, delay=DECISION_DELAY):
     """The count that a frame's discharge represents, to a fraction of a count, less the pedestal.
 
-    INT falls through VR x periods after the count's start edge (cycle 32). The comparator samples INT
+    INT falls through VREF x periods after the count's start edge (cycle 32). The comparator samples INT
     at the falling edges x = 0.5, 1.5, ... (each late by delay seconds) and the counter adds one for
-    each sample above VR, so the counter reads the integer part of x + 0.5 less the delay, and the
+    each sample above VREF, so the counter reads the integer part of x + 0.5 less the delay, and the
     residue is that value less the pedestal's 4. Its integer part is COUNT before the floor at 0."""
-    time, integrator, reference = measure.need(table, "time", "int", "vr")
+    time, integrator, reference = measure.need(table, "time", "int", "reference")
     time, integrator, reference = (np.asarray(values, float) for values in (time, integrator, reference))
     if len(time) < 2 or len(integrator) != len(time) or len(reference) != len(time):
-        raise ValueError("INT and VR need two or more samples, one for each time")
+        raise ValueError("INT and VREF need two or more samples, one for each time")
     if not (np.all(np.isfinite(integrator)) and np.all(np.isfinite(reference))) or np.any(np.diff(time) <= 0):
-        raise ValueError("INT and VR need finite values at rising times")
+        raise ValueError("INT and VREF need finite values at rising times")
     period = stimulus.PERIOD_NS * 1e-9
     begin = stimulus.edge_ns(plan.frame_edge(index) + COUNT_FIRST) * 1e-9
     end = _result_time(plan, index)
@@ -126,11 +127,11 @@ def residue(table, plan, index, delay=DECISION_DELAY):
         raise ValueError(f"frame {index}: the record does not hold its count phase")
     above = integrator - reference
     if np.interp(begin, time, above) <= 0:
-        raise ValueError(f"frame {index}: INT is not above VR at the count's start edge")
+        raise ValueError(f"frame {index}: INT is not above VREF at the count's start edge")
     falls = edges.crossings(time, above, 0.0, rising=False)
     falls = falls[(falls > begin) & (falls < end)]
     if not len(falls):
-        raise ValueError(f"frame {index}: INT never falls through VR in its count")
+        raise ValueError(f"frame {index}: INT never falls through VREF in its count")
     return float((falls[0] - delay - begin) / period + DECISION_PHASE - PEDESTAL)
 
 

@@ -217,7 +217,7 @@ def segment_starts():
 
 
 def segment_ramp():
-    """PWL points of INP - VR: each segment jumps to its top in the clock's high phase and falls at SLOPE."""
+    """PWL points of INP - VREF: each segment jumps to its top in the clock's high phase and falls at SLOPE."""
     points = [(0, SEGMENT_TOP)]
     length = SEGMENT_CYCLES * PERIOD_S
     for index, start in enumerate(segment_starts()):
@@ -231,7 +231,7 @@ def segment_ramp():
 
 
 def comparator_deck(header, netlist, kit, vdd, vdd_dig):
-    """The comparator alone, with VR from vr_ref and INP falling across VR as INT does in the count."""
+    """The comparator alone, with VREF at VRST from vr_ref and INP falling across VREF as INT does in the count."""
     stop = segment_starts()[-1] + (SEGMENT_CYCLES + 1) * PERIOD_S
     lines = ["* model blocks: comparator offset at the count's slope",
              f".include {header}",
@@ -256,24 +256,27 @@ def comparator_deck(header, netlist, kit, vdd, vdd_dig):
              "cw_hold hold 0 10f",
              "cw_cmpclk cmpclk 0 6f",
              "",
-             "* VR, and INP at VR plus the segments through 1 kOhm onto 8 pF",
+             "* VREF at VRST, and INP at VRST plus the segments, each through 1 kOhm onto 8 pF",
              "xvr vr vrst vdmp vdda 0 vr_ref",
-             "eramp ramp_base 0 vr 0 1",
+             "eref ref_base 0 vrst 0 1",
+             "rref ref_base vref 1k",
+             "cref vref 0 8p",
+             "eramp ramp_base 0 vrst 0 1",
              "vramp ramp ramp_base " + _pwl(segment_ramp()),
              "rint ramp inp 1k",
              "cint inp 0 8p",
-             "xcmp inp vr cmpclk out vdda 0 comparator",
+             "xcmp inp vref cmpclk out vdda 0 comparator",
              "xcompare out_logic out vdd 0 sg13g2_inv_1",
              "",
              f".tran 1n {stop:.9g} 0 2n uic",
              "",
              ".control",
              "set num_threads=1",
-             "save v(inp) v(vr) v(out) v(cmpclk) v(vdda) v(vdd)",
+             "save v(inp) v(vref) v(out) v(cmpclk) v(vdda) v(vdd)",
              "run",
              "set wr_singlescale",
              "set wr_vecnames",
-             "let input = v(inp) - v(vr)",
+             "let input = v(inp) - v(vref)",
              "let output = v(out)",
              "let clock = v(cmpclk)",
              "let supply_analog = v(vdda)",
@@ -420,10 +423,10 @@ def frame_charges(table, averages, states, parameters, iref=IREF):
 
 
 def comparator_offset(table, vdd, vdd_dig):
-    """INP minus VR at which the comparator changes its decision while INP falls at the count's slope,
+    """INP minus VREF at which the comparator changes its decision while INP falls at the count's slope,
     and how many decisions contradict that threshold.
 
-    Each decision is the output a little before the next falling edge, and its input is INP - VR just
+    Each decision is the output a little before the next falling edge, and its input is INP - VREF just
     before the falling edge that made it. The decisions of every segment are pooled."""
     time, difference, output, clock = measure.need(table, "time", "input", "output", "clock")
     falling = np.array(_falling_edges(time, clock, vdd_dig / 2))

@@ -1,4 +1,4 @@
-"""Production gain trim of the column from counts at 0 and 16 active cells."""
+"""Production gain trim of the column from counts at 0 and 16 active cells, and the decode of a trimmed part."""
 
 import math
 from dataclasses import dataclass
@@ -8,6 +8,7 @@ from typing import Callable, Mapping, Tuple
 CODE_MIN = 0
 CODE_MAX = 15
 CODE_START = 8
+ROWS = 16
 IDEAL_SLOPE = 64
 SLOPE_LOW = 63
 SLOPE_HIGH = 65
@@ -135,3 +136,15 @@ def trim(read: Callable[[int, Tuple[int, ...]], Reading]) -> TrimResult:
     chosen = current if current.in_band else best(samples.values())
     error = abs(chosen.slope / IDEAL_SLOPE - 1) * 100
     return TrimResult(chosen.code, chosen.slope, tuple(samples.values()), error)
+
+
+def decode(count, result: TrimResult):
+    """The MAC that a trimmed part's COUNT stands for: 16 (COUNT - COUNT(0)) / S rounded to the nearest
+    integer, a half upward, and held within 0 to 16, where COUNT(0) is the zero-cell count that the
+    trim read at code 8 and S the slope at the code that it chose."""
+    if isinstance(count, bool) or not isinstance(count, Integral) or count < 0:
+        raise ValueError(f"COUNT must be a whole number of 0 or more, not {count!r}")
+    if result.slope <= 0:
+        raise ValueError(f"the trim's slope {result.slope} is not positive")
+    zero = start_reading(result).count0
+    return max(0, min(ROWS, math.floor(ROWS * (count - zero) / result.slope + 0.5)))

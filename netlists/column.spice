@@ -45,8 +45,8 @@ xcell15 WWL15 WBL WBLB RWL15 RBL VDD VSS cim_cell
 xref RWLH RBLR RBL VDDA VSS ref_bank
 xtrim TRIM3 TRIM2 TRIM1 TRIM0 VBP TG3 TG2 TG1 TG0 VDDA VSS trim_switch
 xcore RBL RBLR OUTP OUTN VBP VBN TG3 TG2 TG1 TG0 VDDA VSS mirror_core
-xint OUTP OUTN CHG DIS RST VRST VDMP INT VDDA VSS integrator
-xcmp INT VR CMPCLK CMP VDDA VSS comparator
+xint OUTP OUTN CHG DIS RST VRST VDMP INT VREF VDDA VSS integrator
+xcmp INT VREF CMPCLK CMP VDDA VSS comparator
 
 * estimated wire loads
 cw_rbl RBL VSS 20f
@@ -58,6 +58,7 @@ cw_rwlref RWLREF VSS 6f
 cw_outp OUTP VSS 8f
 cw_outn OUTN VSS 8f
 cw_int INT VSS 10f
+cw_vref VREF VSS 10f
 cw_vr VR VSS 10f
 cw_vrst VRST VSS 10f
 cw_vdmp VDMP VSS 10f

@@ -6,7 +6,7 @@ ROWS = range(16)
 
 # estimated wire loads: 0.2 fF/um of Metal2 over the lengths of the floor plan
 WIRES = {"RBL": "20f", "RBLR": "8f", "WBL": "10f", "WBLB": "10f", "RWLH": "12f", "RWLREF": "6f", "OUTP": "8f",
-         "OUTN": "8f", "INT": "10f", "VR": "10f", "VRST": "10f", "VDMP": "10f", "VBP": "6f", "VBN": "6f", "CMPCLK": "6f",
+         "OUTN": "8f", "INT": "10f", "VREF": "10f", "VR": "10f", "VRST": "10f", "VDMP": "10f", "VBP": "6f", "VBN": "6f", "CMPCLK": "6f",
          **{f"RWL{row}": "4f" for row in ROWS}, **{f"WWL{row}": "4f" for row in ROWS}}
 
 
@@ -30,8 +30,8 @@ def netlist():
               "xref RWLH RBLR RBL VDDA VSS ref_bank",
               "xtrim TRIM3 TRIM2 TRIM1 TRIM0 VBP TG3 TG2 TG1 TG0 VDDA VSS trim_switch",
               "xcore RBL RBLR OUTP OUTN VBP VBN TG3 TG2 TG1 TG0 VDDA VSS mirror_core",
-              "xint OUTP OUTN CHG DIS RST VRST VDMP INT VDDA VSS integrator",
-              "xcmp INT VR CMPCLK CMP VDDA VSS comparator",
+              "xint OUTP OUTN CHG DIS RST VRST VDMP INT VREF VDDA VSS integrator",
+              "xcmp INT VREF CMPCLK CMP VDDA VSS comparator",
               "",
               "* estimated wire loads"]
     lines += [f"cw_{net.lower()} {net} VSS {value}" for net, value in WIRES.items()]

@@ -3,8 +3,9 @@
 `timescale 1ns / 1ps
 
 // GAIN_ERROR is relative, on the column mirror's ratio. OFFSET is in volts, added to the comparator's
-// threshold above VR, so a positive OFFSET lowers every count. UNIT_SCALE scales this column's unit
-// current (cells, pedestal and reference alike), which cancels in the count except through the window.
+// threshold above VREF, the level that INT was reset to, so a positive OFFSET lowers every count.
+// UNIT_SCALE scales this column's unit current (cells, pedestal and reference alike), which cancels in
+// the count except through the window.
 module column_model #(
     parameter real GAIN_ERROR = 0.0,
     parameter real OFFSET = 0.0,
@@ -33,29 +34,30 @@ module column_model #(
   localparam real PERIOD = 100.0e-9;
   localparam real STEP = 5.0e-9;
 
-  // Defaults are the sweep bench's block runs at tt_27C_1v20 (column_params.txt of its mirror and
-  // comparator decks, on the extracted mirror_core), typed in. Currents are in units of IREF, ratios are at INT = VR + 0.2 V.
+  // Defaults are copied from the column_params.txt that the sweep bench's block runs write at
+  // tt_27C_1v20 (its mirror and comparator decks, on the extracted mirror_core). Currents are in units
+  // of IREF, ratios are at INT = VR + 0.2 V.
   real vr_fraction = 0.319995;
   real vrst_offset = -0.000489582;
-  real comparator_offset = 0.000295856;
+  real comparator_offset = 0.000308215;
   real pedestal_units = 0.993005;
-  real reference_units = 3.96651;
-  real nmos_ratio = 1.00564;
-  real cell_units [0:ROWS] = '{0.00260587, 0.995286, 1.98772, 2.97987, 3.97164, 4.96285, 5.95331, 6.94275,
-      7.93088, 8.91739, 9.90195, 10.8843, 11.864, 12.8409, 13.8146, 14.7847, 15.7507};
-  real column_ratio [0:CODES-1] = '{0.919936, 0.929887, 0.939858, 0.949807, 0.9598, 0.969748, 0.979718,
-      0.989664, 0.999654, 1.0096, 1.01957, 1.02951, 1.0395, 1.04944, 1.05941, 1.06935};
-  real column_level [0:ROWS] = '{1.00943, 1.00876, 1.00823, 1.00763, 1.00701, 1.00639, 1.00579, 1.0052,
-      1.00462, 1.00404, 1.00347, 1.0029, 1.00232, 1.00175, 1.00117, 1.00059, 1.0};
+  real reference_units = 3.96672;
+  real nmos_ratio = 0.967064;
+  real cell_units [0:ROWS] = '{0.00260587, 0.995286, 1.98772, 2.97987, 3.97164, 4.96285, 5.95331, 6.94275, 7.93088,
+      8.91739, 9.90196, 10.8843, 11.864, 12.8409, 13.8146, 14.7847, 15.7507};
+  real column_ratio [0:CODES-1] = '{0.919937, 0.929887, 0.939859, 0.949808, 0.9598, 0.969748, 0.979718, 0.989664,
+      0.999654, 1.0096, 1.01957, 1.02951, 1.0395, 1.04944, 1.05941, 1.06935};
+  real column_level [0:ROWS] = '{1.00943, 1.00876, 1.00823, 1.00763, 1.00701, 1.00639, 1.00579, 1.0052, 1.00462,
+      1.00404, 1.00347, 1.0029, 1.00232, 1.00175, 1.00117, 1.00059, 1.0};
   real window_v [0:LEVELS-1] = '{0.0, 0.1, 0.2, 0.3, 0.45};
   real column_window_full [0:LEVELS-1] = '{1.00497, 1.0027, 1.0, 0.996667, 0.989398};
   real column_window_zero [0:LEVELS-1] = '{1.00321, 1.00177, 1.0, 0.997713, 0.99184};
-  real nmos_window [0:LEVELS-1] = '{0.973106, 0.98743, 1.0, 1.01121, 1.02575};
+  real nmos_window [0:LEVELS-1] = '{0.972763, 0.987262, 1.0, 1.01133, 1.02605};
 
   // Charge beyond the static tables in a frame, in unit-cycles at 0, 4, 8, 12 and 16 cells: the column's
   // while the rows settle in cycles 16 to 31, and the NMOS mirror's after cycle 32.
-  real column_extra [0:FRAMES-1] = '{-0.316642, -1.5194, -2.77669, -4.04229, -5.24701};
-  real nmos_extra [0:FRAMES-1] = '{0.015088, 0.741403, 0.960331, 0.809373, 0.817799};
+  real column_extra [0:FRAMES-1] = '{-0.182935, -0.818429, -1.52267, -2.25808, -2.96254};
+  real nmos_extra [0:FRAMES-1] = '{0.0143541, 0.671658, 0.807887, 0.664199, 0.681592};
 
   // parameter file layout, one flat index a name
   localparam int CELL_FIRST = 6;
@@ -194,6 +196,11 @@ module column_model #(
     return vr_fraction * vdda;
   endfunction
 
+  // VREF, sampled from VRST with INT at every reset
+  function automatic real vref();
+    return vr() + vrst_offset;
+  endfunction
+
   // column mirror output, with the output conductance taken between the 0-cell and 16-cell curves
   // in proportion to the bitline current
   function automatic real column_current(input int cells, input logic [3:0] code, input real v_int);
@@ -247,7 +254,7 @@ module column_model #(
     span = ($realtime - last_time) * 1.0e-9;
     last_time = $realtime;
     if (resetting) begin
-      v_int = vr() + vrst_offset;
+      v_int = vref();
       return;
     end
     if (span <= 0.0 || !(charging || discharging)) return;
@@ -294,7 +301,7 @@ module column_model #(
   always @(negedge clk)
     if (cmp_hold === 1'b0) begin
       advance();
-      cmp <= unknown ? 1'bx : (v_int - vr() > comparator_offset + OFFSET);
+      cmp <= unknown ? 1'bx : (v_int - vref() > comparator_offset + OFFSET);
     end else if (cmp_hold !== 1'b1) begin
       cmp <= 1'bx;
     end

@@ -9,8 +9,8 @@ from column_tally import frames, measure, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
-VR = 0.384
-VRST_ABOVE_VR = 0.3e-3
+VREF = 0.384
+RESET_ABOVE_VREF = 0.3e-3
 # four unit currents of 100 nA on 8 pF, in volts a period
 SLOPE = 5e-3
 PERIOD = stimulus.PERIOD_NS * 1e-9
@@ -22,13 +22,13 @@ def plan():
 
 def pins(chosen, counts, valid_frames=None, current=-5e-6, residues=None):
     """A table of pin waveforms up to the run's stop, in which each frame shows counts[index] during its
-    cycle 127 and a DIS pulse of counts[index] + 5 cycles from its cycle 32, and INT falls through VR at
+    cycle 127 and a DIS pulse of counts[index] + 5 cycles from its cycle 32, and INT falls through VREF at
     residues[index] (counts[index] + 0.5 unless given) periods after the pedestal's last decision, as the
     comparator sees it."""
     stop = chosen.stop_ns * 1e-9
     time = np.append(np.arange(0, stop, 10e-9), stop)
     table = {"time": time, "valid": np.zeros_like(time), "ovf": np.zeros_like(time), "i_vdda": np.full_like(time, current),
-             "dis": np.zeros_like(time), "vr": np.full_like(time, VR), "int": np.full_like(time, VR + VRST_ABOVE_VR)}
+             "dis": np.zeros_like(time), "reference": np.full_like(time, VREF), "int": np.full_like(time, VREF + RESET_ABOVE_VREF)}
     for bit in range(frames.BITS):
         table[f"count{bit}"] = np.zeros_like(time)
     valid_frames = range(len(chosen.frames)) if valid_frames is None else valid_frames
@@ -47,15 +47,15 @@ def pins(chosen, counts, valid_frames=None, current=-5e-6, residues=None):
 
 
 def ramp(table, chosen, index, periods):
-    """INT charged from VRST over the integrate phase, then falling through VR a number of periods after
-    the count's start edge, and held at VRST from the edge after the first decision below VR."""
+    """INT charged from VRST over the integrate phase, then falling through VREF a number of periods after
+    the count's start edge, and held at VRST from the edge after the first decision below VREF."""
     time = table["time"]
     begin = stimulus.edge_ns(chosen.frame_edge(index) + 32) * 1e-9
     charge = stimulus.edge_ns(chosen.frame_edge(index) + 16) * 1e-9
     stop = begin + (np.ceil(periods - frames.DECISION_PHASE) + 1) * PERIOD
-    peak = VR + SLOPE * periods
+    peak = VREF + SLOPE * periods
     rising = (time >= charge) & (time < begin)
-    table["int"][rising] = VR + VRST_ABOVE_VR + (peak - VR - VRST_ABOVE_VR) * (time[rising] - charge) / (begin - charge)
+    table["int"][rising] = VREF + RESET_ABOVE_VREF + (peak - VREF - RESET_ABOVE_VREF) * (time[rising] - charge) / (begin - charge)
     falling = (time >= begin) & (time < stop)
     table["int"][falling] = peak - SLOPE * (time[falling] - begin) / PERIOD
 
@@ -237,14 +237,14 @@ def test_residue_counts_periods_past_the_pedestals_last_decision(count, residue)
 def test_residue_takes_the_falling_decision_edge_and_the_comparator_delay():
     chosen = plan()
     table = pins(chosen, [64, 1, 32, 0], residues=[64.5, 1.25, 32.5, 0.5])
-    # INT falls through VR 1.25 periods and the comparator's delay after the pedestal's decision at 3.5
+    # INT falls through VREF 1.25 periods and the comparator's delay after the pedestal's decision at 3.5
     begin = stimulus.edge_ns(chosen.frame_edge(1) + 32) * 1e-9
-    falls = frames.edges.crossings(table["time"], table["int"] - table["vr"], 0.0, rising=False)
-    assert falls[falls > begin][0] == pytest.approx(begin + 4.75 * PERIOD + 2.4e-9, abs=1e-12)
+    falls = frames.edges.crossings(table["time"], table["int"] - table["reference"], 0.0, rising=False)
+    assert falls[falls > begin][0] == pytest.approx(begin + 4.75 * PERIOD + 6.1e-9, abs=1e-12)
     assert frames.residue(table, chosen, 1) == pytest.approx(1.25, abs=1e-6)
-    # without the delay the same crossing reads 0.024 count more, and with 20 ns of it 0.176 less
-    assert frames.residue(table, chosen, 1, delay=0.0) == pytest.approx(1.274, abs=1e-6)
-    assert frames.residue(table, chosen, 1, delay=20e-9) == pytest.approx(1.074, abs=1e-6)
+    # without the delay the same crossing reads 0.061 count more, and with 20 ns of it 0.139 less
+    assert frames.residue(table, chosen, 1, delay=0.0) == pytest.approx(1.311, abs=1e-6)
+    assert frames.residue(table, chosen, 1, delay=20e-9) == pytest.approx(1.111, abs=1e-6)
 
 
 @pytest.mark.parametrize("residues", [(1.2, 1.7), (1.7, 1.2), (0.4, 1.3), (1.3, 0.4)])
@@ -260,7 +260,7 @@ def test_count_zero_residue_is_the_larger_in_either_order(residues):
 
 def test_residue_that_disagrees_with_count_fails():
     chosen = plan()
-    # COUNT 1 with INT crossing where two more decisions would have seen it above VR
+    # COUNT 1 with INT crossing where two more decisions would have seen it above VREF
     table = pins(chosen, [64, 1, 32, 0], residues=[64.5, 2.5, 32.5, 0.5])
     with pytest.raises(ValueError, match="disagrees with COUNT 1"):
         conversion_post.figures(table, chosen, VDD)
@@ -270,10 +270,10 @@ def test_residue_that_disagrees_with_count_fails():
 
 
 @pytest.mark.parametrize("fault, words", [
-    ("no_crossing", "never falls through VR"),
-    ("below_at_start", "not above VR at the count's start edge"),
+    ("no_crossing", "never falls through VREF"),
+    ("below_at_start", "not above VREF at the count's start edge"),
     ("absent_int", "lacks int"),
-    ("absent_vr", "lacks vr"),
+    ("absent_reference", "lacks reference"),
     ("not_finite", "finite values"),
     ("short_column", "one for each time"),
     ("cut", "does not hold its count phase"),
@@ -284,17 +284,17 @@ def test_residue_faults_fail(fault, words):
     count = (table["time"] >= stimulus.edge_ns(chosen.frame_edge(1) + 32) * 1e-9) & (
         table["time"] < stimulus.edge_ns(chosen.frame_edge(2)) * 1e-9)
     if fault == "no_crossing":
-        table["int"][count] = VR + 10e-3
+        table["int"][count] = VREF + 10e-3
     elif fault == "below_at_start":
-        table["int"][count] = VR - 10e-3
+        table["int"][count] = VREF - 10e-3
     elif fault == "absent_int":
         del table["int"]
-    elif fault == "absent_vr":
-        del table["vr"]
+    elif fault == "absent_reference":
+        del table["reference"]
     elif fault == "not_finite":
         table["int"][count.nonzero()[0][5]] = np.nan
     elif fault == "short_column":
-        table["vr"] = table["vr"][:-1]
+        table["reference"] = table["reference"][:-1]
     else:
         keep = table["time"] < stimulus.edge_ns(chosen.frame_edge(1) + 100) * 1e-9
         table = {name: values[keep] for name, values in table.items()}
@@ -311,6 +311,6 @@ def test_residue_of_an_overflowed_frame_fails():
 
 def test_residue_from_a_garbled_file_fails(tmp_path):
     path = tmp_path / "conversion.txt"
-    path.write_text(" time int vr\n 0 0.39 0.384\n 1e-9 0.3x9 0.384\n")
+    path.write_text(" time int reference\n 0 0.39 0.384\n 1e-9 0.3x9 0.384\n")
     with pytest.raises(ValueError, match="not a number"):
         measure.read_table(path)

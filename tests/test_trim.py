@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from column_tally.trim import Sample, TrimResult, best, check_reading, pick_code, ratio, start_reading, trim
+from column_tally.trim import Sample, TrimResult, best, check_reading, decode, pick_code, ratio, start_reading, trim
 
 
 class Column:
@@ -256,3 +256,48 @@ def test_start_reading_is_the_one_at_code_8_in_either_order():
 def test_start_reading_needs_exactly_one_at_code_8(readings):
     with pytest.raises(ValueError, match="not one"):
         start_reading(TrimResult(5, 64, readings, 0.0))
+
+
+def trimmed(count0, count16_at_8, code, slope):
+    """A trim result with its code-8 reading and the slope at its chosen code."""
+    readings = (Sample(8, count0, count16_at_8),) + ((Sample(code, count0, count0 + slope),) if code != 8 else ())
+    return TrimResult(code, slope, readings, abs(slope / 64 - 1) * 100)
+
+
+@pytest.mark.parametrize("count, mac", [(1, 0), (2, 0), (3, 0), (4, 1), (5, 1), (33, 8), (34, 8), (35, 8),
+                                        (63, 15), (64, 16), (70, 16)])
+def test_decode_takes_the_zero_count_and_the_slope(count, mac):
+    # COUNT(0) 2 and slope 64: 16 (COUNT - 2) / 64 is (COUNT - 2) / 4
+    assert decode(count, trimmed(2, 61, 11, 64)) == mac
+
+
+def test_decode_scales_by_the_chosen_slope_not_four_counts_a_cell():
+    # slope 60 at the chosen code: 45 counts above COUNT(0) are 12 cells, which 45 / 4 would read as 11
+    result = trimmed(0, 58, 15, 60)
+    assert decode(45, result) == 12
+    assert decode(30, result) == 8
+    # a half rounds up: 16 x 30 / 64 = 7.5
+    assert decode(30, trimmed(0, 64, 8, 64)) == 8
+
+
+def test_decode_holds_within_0_to_16():
+    result = trimmed(3, 67, 8, 64)
+    assert decode(0, result) == 0
+    assert decode(127, result) == 16
+
+
+def test_decode_uses_the_code_8_zero_count_in_either_order_of_readings():
+    forward = TrimResult(10, 64, (Sample(8, 1, 62), Sample(10, 1, 65)), 0.0)
+    backward = TrimResult(10, 64, (Sample(10, 1, 65), Sample(8, 1, 62)), 0.0)
+    assert decode(33, forward) == decode(33, backward) == 8
+
+
+@pytest.mark.parametrize("count", [None, 3.5, "33", True, -1])
+def test_decode_of_a_garbled_count_fails(count):
+    with pytest.raises(ValueError, match="whole number"):
+        decode(count, trimmed(0, 64, 8, 64))
+
+
+def test_decode_without_a_code_8_reading_fails():
+    with pytest.raises(ValueError, match="readings at code 8"):
+        decode(33, TrimResult(10, 64, (Sample(10, 1, 65),), 0.0))

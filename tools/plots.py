@@ -43,13 +43,13 @@ def figures(text, name):
 
 
 def conversion(target):
-    """INT and VR over the frames of the conversion bench at tt_27C_1v20."""
+    """INT and VREF over the frames of the conversion bench at tt_27C_1v20."""
     path = source("conversion", "tt_27C_1v20", "conversion.txt")
     table = measure.read_table(path)
     plan = stimulus.load(ROOT / "tests" / "cases" / "conversion_frames.toml")
     figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
     axis.plot(table["time"] * 1e6, table["int"], label="INT", linewidth=0.8)
-    axis.plot(table["time"] * 1e6, table["vr"], label="VR", linewidth=0.8)
+    axis.plot(table["time"] * 1e6, table["reference"], label="VREF", linewidth=0.8)
     for index in range(len(plan.frames)):
         start = stimulus.edge_ns(plan.frame_edge(index)) * 1e-3
         axis.axvline(start, color="grey", linewidth=0.4)
