@@ -38,6 +38,10 @@ def table(rows):
 
 
 def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    circuits = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
     command = ["signoff", "sim", CONFIG, "decode", "--corner", CORNER, "--samples", str(SAMPLES), "-j", "5",
                "--out", str(OUT)]
     print(f"{time.strftime('%H:%M:%S')} start: {' '.join(command)}", flush=True)
@@ -49,10 +53,6 @@ def main():
         print(done.stdout[-2000:], done.stderr[-2000:])
         raise SystemExit(f"found {len(folders)} sample folders, not {SAMPLES}")
     rows = [sample_row(folder) for folder in folders]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    circuits = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
     lines = ["Decode of trimmed parts",
              "=======================",
              "",
