@@ -66,7 +66,7 @@ crossings: rtl extracted
 	$(PYTHON) tools/crossings/run.py
 
 # each of the trim bench's mismatch samples trimmed, converted at 0 to 16 cells and decoded, outside CI,
-# five samples at a time; writes doc/decode.rst
+# one sample a core; writes doc/decode.rst
 decode: rtl extracted
 	$(PYTHON) tools/decode/run.py
 

@@ -72,7 +72,8 @@ cl_busy busy 0 10f
 * retry down to 6e-20 s. They run through with gmin at 1e-15 in place of 1e-12, which is also closer to
 * the nA currents of the column, and with a shunt capacitor on every node, far below any wire load;
 * itl4=200 passes the nominal deck's first clock edge, which stopped at any itl4 up to 100. The shunt is
-* 10 aF: with 1 aF, runs at fs_0C_1v08 and at ss with 1.32 V stopped a few ns into a comparator
-* decision, where every retry down to 6e-20 s failed, and both run through with 10 aF.
-.option method=gear rshunt=1e12 itl4=200 cshunt=1e-17 gmin=1e-15
+* 30 aF: runs stopped a few ns into a comparator decision, where every retry down to 6e-20 s failed, at
+* fs_0C_1v08 and at ss with 1.32 V with 1 aF, and in a run of mismatch sample 5 at tt with 10 aF and the
+* 48 um2 comparator pair; each ran through with the larger shunt.
+.option method=gear rshunt=1e12 itl4=200 cshunt=3e-17 gmin=1e-15
 .tran 50n {t_stop} 0 50n

@@ -1,5 +1,6 @@
 """The decode of trimmed parts: runs the decode bench over the trim bench's samples and writes doc/decode.rst."""
 
+import os
 import re
 import resource
 import subprocess
@@ -42,7 +43,8 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip()
     circuits = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    command = ["signoff", "sim", CONFIG, "decode", "--corner", CORNER, "--samples", str(SAMPLES), "-j", "5",
+    jobs = min(SAMPLES, os.cpu_count() or 1)
+    command = ["signoff", "sim", CONFIG, "decode", "--corner", CORNER, "--samples", str(SAMPLES), "-j", str(jobs),
                "--out", str(OUT)]
     print(f"{time.strftime('%H:%M:%S')} start: {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
