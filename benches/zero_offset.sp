@@ -68,7 +68,7 @@ vdd vdd 0 {vdd_dig}
 
 .control
 set num_threads=1
-save v(int) v(vref) v(vr) v(vrst) v(chg) v(cmpclk) v(out) v(vdda) v(vdd)
+save v(int) v(vref) v(chg) v(cmpclk) v(out) v(vdda) v(vdd)
 
 * end at the first decision below the threshold
 stop when time > 1.9u when v(out) < 0.45
@@ -78,13 +78,11 @@ set wr_singlescale
 set wr_vecnames
 let int = v(int)
 let reference = v(vref)
-let vrst = v(vrst)
-let vr = v(vr)
 let charge = v(chg)
 let clock = v(cmpclk)
 let decision = v(out)
 let supply_analog = v(vdda)
 let supply_logic = v(vdd)
-wrdata zero_offset.txt int reference vrst vr charge clock decision supply_analog supply_logic
+wrdata zero_offset.txt int reference charge clock decision supply_analog supply_logic
 .endc
 .end
