@@ -15,12 +15,14 @@ current, a copy of IREF, from the bitline. The column mirror holds the bitline a
 bitline current plus one pedestal unit onto the 8 pF integrator for exactly 16 cycles. From cycle
 32 the NMOS mirror discharges the integrator with 0.967 of the reference's four unit currents, which
 makes up for the charge that the column output keeps, while the counter runs, and the
-comparator stops the count at the first decision below VR, after which INT is held at VRST, a
-buffer of VR, until the next integration. At cycle 127 COUNT and VALID update.
-COUNT is the count less the pedestal's 4, floored at 0.
+comparator stops the count at the first decision below VREF. RST holds INT and the comparator's
+reference VREF together at VRST, a buffer of VR, from the stop until the next integration, so INT
+starts each frame at the level that the comparator compares it with and the buffer's offset leaves
+the count. At cycle 127 COUNT and VALID update. COUNT is the count less the pedestal's 4, floored
+at 0.
 
 After RST_N rises the macro waits 80 cycles with BUSY high and START ignored, while RST holds INT
-at VRST, so even from 0 V INT reaches VR before the first frame (8.6 us at ss_0C_1v08). A pattern
+and VREF at VRST, so the first frame is VALID. A pattern
 written from the first cycle after reset is in place for the first frame, which is VALID.
 
 The write port queues one write for each row, and a later write to a queued row replaces its data.
@@ -47,8 +49,8 @@ VDDA, VDD, VSS           supply      analog and logic supplies, 1.08 to 1.32 V, 
 IREF                     analog in   100 nA sourced into the pin, 95 to 105 nA
 CLK                      in          10 MHz clock
 RST_N                    in          asynchronous reset, active low; hold it low for 25 us after the supplies
-                                     are up, so VR has settled, and the macro then waits 80 cycles with INT
-                                     held at VRST
+                                     are up, so INT and VREF have settled, and the macro then waits 80 cycles
+                                     with both held at VRST
 START                    in          starts a frame at the next rising edge once the power-up wait has ended;
                                      held high, frames run back to back
 ACT[15:0]                in          activations, sampled at cycle 0
@@ -58,7 +60,7 @@ WEN, WADDR[3:0], WDATA   in          weight write of one row, queued for each ro
 TRIM[3:0]                in          gain trim, sampled at cycle 0; code c gives a mirror ratio of 0.92 + 0.01 c
 COUNT[6:0]               out         result: 4 counts per active cell that stores a 1
 VALID                    out         one-cycle strobe at cycle 127 of every frame, with a new COUNT
-OVF                      out         INT never crossed VR; COUNT is held at 127
+OVF                      out         INT never crossed VREF; COUNT is held at 127
 BUSY                     out         high while RST_N is low, through the power-up wait, and while a frame runs
 =======================  ==========  ==========================================================================
 
@@ -82,9 +84,9 @@ Cycles                         Phase           What happens
 32 on                          count           wordlines off, queued writes applied one row every two cycles up to
                                                cycle 127, DIS steers the NMOS mirror onto INT, the comparator
                                                decides at each falling edge, the counter counts rising edges while
-                                               INT is above VR
+                                               INT is above VREF
 first edge after the crossing  stop            DIS returns the NMOS output to its dump node, the counter stops, RST
-                                               holds INT at VRST until cycle 16 of the next frame
+                                               holds INT and VREF at VRST until cycle 16 of the next frame
 127                            result          COUNT (the counter less the pedestal's 4, floored at 0), VALID and
                                                OVF update
 =============================  ==============  ===================================================================
@@ -103,8 +105,9 @@ Temperature   0 to 70 C
 ============  ===========================================================================
 
 VDD and VDDA must be the same voltage, because the logic signals enter the analog blocks with no
-level shifters. VR takes 24.5 us after a 1 us supply ramp at ss_0C_1v08 to settle within 0.25 mV,
-which is why RST_N must stay low for 25 us. The IREF range is set by the integrator window: at
+level shifters. RST is closed while RST_N is low, and INT and VREF, charged from VRST, settle within
+0.25 mV 17.3 us after a 1 us supply ramp at ss_0C_1v08 (a transient of vr_ref and the integrator
+alone), which is why RST_N must stay low for 25 us. The IREF range is set by the integrator window: at
 105 nA, trim code 15, a capacitor 10% low and the unit current 5.7% high (3 sigma of its mismatch),
 17 units charge INT by 0.449 V, which leaves the column mirror's knee 5.9 mV above the window's top
 at ff, 70 C and 1.08 V, the least of every corner at both supply ends (compliance bench).
@@ -119,6 +122,13 @@ code 8, picks a code, and reads 16 cells at that code and then at steps of one u
 63 to 65 counts, with at most three readings. The 0-cell count is read once, at code 8, because the
 trim moves it by at most 0.32 count. A reading whose 16-cell count is not above the 0-cell count (a
 swapped pattern order), or that lacks a count, raises ``ValueError``.
+
+Each part reads a small count of its own at 0 cells, from its comparator's offset. Decode COUNT with
+the two readings of the trim that production keeps beside the code: COUNT(0), the 0-cell count read at
+code 8, and S, the slope at the chosen code (``result.slope``). The MAC is 16 (COUNT - COUNT(0)) / S,
+rounded to the nearest integer with a half rounded up, and held within 0 to 16
+(``column_tally.trim.decode(count, result)``). For a part that reads 0 at 0 cells and a slope of 64
+this is COUNT / 4 rounded.
 
 Model
 -----
@@ -135,13 +145,13 @@ the macro's. Compile it with the logic:
 The model holds, as tables, the bitline current at 0 to 16 active cells in units of IREF (with the
 leakage of the off cells), the pedestal, the column mirror's ratio at each trim code and its change
 across the integrator window, the reference and NMOS mirrors' ratio across the window, the charge
-that the column and NMOS outputs take when their switches move, VR and VRST, and the comparator's
-offset. INT is integrated between switch events in steps of at most 5 ns, and the comparator decides at each falling edge of
+that the column and NMOS outputs take when their switches move, VR and VRST, to which each reset sets
+INT and VREF, and the comparator's offset against VREF. INT is integrated between switch events in steps of at most 5 ns, and the comparator decides at each falling edge of
 CLK in the count. Each table comes from the sweep bench's block runs at one corner, which simulate the
 extracted core and the schematic blocks in ngspice and write ``column_params.txt`` into the bench's
 run folder (``build/signoff/column_tally/spec/sweep/CORNER/``). Pass that file with
 ``+column_params=PATH`` to simulate at that corner; without it the model uses the tables of
-tt_27C_1v20 typed into ``rtl/column_model.sv``. A missing or garbled file stops the simulation.
+tt_27C_1v20 copied into ``rtl/column_model.sv``. A missing or garbled file stops the simulation.
 
 Three parameters of each instance model a column of an array against the others:
 
@@ -150,14 +160,15 @@ Parameter        Default  Effect
 ===============  =======  ====================================================================
 GAIN_ERROR       0.0      relative error of the column mirror's ratio (0.02 raises COUNT(16)
                           by about one count)
-OFFSET           0.0      comparator offset in V, added to its threshold above VR, so a
+OFFSET           0.0      offset of the comparator's threshold in V, added above VREF, so a
                           positive value lowers every count
 UNIT_SCALE       1.0      scale of this column's unit current against IREF; it cancels in the
                           count except through the integrator window
 ===============  =======  ====================================================================
 
-The ratio sigma over mean before trim (1.4%, ratio bench) and the comparator offset are the spreads
-to draw GAIN_ERROR and OFFSET from for an array. The sweep bench trims the model at every corner with
+For an array, draw GAIN_ERROR from the ratio's sigma over mean before trim (1.4%, ratio bench), and
+OFFSET from the spread of the whole zero count, the reset level and the comparator together: 0.57 mV
+one sigma (0.114 count, zero_offset bench, 40 samples at tt_27C_1v20). The sweep bench trims the model at every corner with
 the production trim and gives its INL. The transistor sweep bench does the same at tt_27C_1v20 and
 then converts the transistors at the model's trim code and compares the counts.
 
@@ -211,7 +222,7 @@ The RWLH offset comes from rwl_bias alone, a schematic. The column mirror's rati
 comes from ``signoff run signoff/mirror_core.toml`` at tt_27C_1v20, ss_0C_1v08 and ff_70C_1v32.
 
 COUNT at 0 cells to a fraction is the conversion bench's figure count_zero_residue, the larger of its
-two frames with no active cell. It is the time at which INT falls through VR, in clock periods after
+two frames with no active cell. It is the time at which INT falls through VREF, in clock periods after
 the comparator's fourth decision and less the comparator's own delay of 2.4 ns, so its integer part
 is COUNT. At ff_70C_1v32 it reads 1.43, 0.57 count below a reading of 2; at tt_27C_1v20 it reads
 0.60, and at the other corners 0.54 (ss) to 0.67 (fs). The leakage is that of 16 read ports whose
@@ -285,6 +296,6 @@ commit 673b587.
 
 .. figure:: conversion.png
 
-   INT and VR over the conversion bench at tt_27C_1v20, transistors: the power-up wait, which brings
-   INT from 0 V to VR while the weights are written, then 16 cells, no activation, 8 cells and no
+   INT and VREF over the conversion bench at tt_27C_1v20, transistors: the power-up wait, which brings
+   INT from 0 V to VRST while the weights are written, then 16 cells, no activation, 8 cells and no
    weight. Outside the integrate and count phases RST holds INT at VRST.

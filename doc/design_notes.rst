@@ -92,6 +92,47 @@ Slow VR start-up
    A 0.5 uA divider brought VR within 10 mV only after 17.6 us (tt) and 24.5 us (ss), two frames. A
    1 uA divider takes 9.0 and 12.5 us, under one frame, for 3.28 uW of vr_ref power at tt.
 
+Reset level below the comparator's threshold
+   The comparator compared INT with VR, while INT started each frame at VRST, a buffer of VR whose
+   0.5 um by 0.5 um NMOS mirror load gave it a random offset of 11.5 mV one sigma (zero_offset bench
+   with its range widened to -/+ 10 counts, 40 samples at tt_27C_1v20, on the circuits of commit
+   cb04ca2). A count is 5 mV on INT, and the column's zero-cell residue lay only 0.6 count above the
+   floor at tt, so a part whose VRST sat more than about 3 mV below VR lost its zero count to the
+   floor. Its two-point slope then carried the offset, the trim raised its gain to make up for it, and
+   its small MACs read low, and a part far enough low ran its trim out of range. Over the 40 samples the zero
+   count moved by -3.8 to +4.9 counts (2.29 counts one sigma), and the comparator's own offset was
+   1.69 mV one sigma. The trim bench's ten samples drew no such part, and no bench held VRST
+   against VR over mismatch, so the own rows reset_offset, zero_shift and zero_spread now do.
+
+   Moving the comparator's reference to VRST, with VR's 8 pF on VRST, matched the reset level to the
+   reference within 0.03 mV but let the buffer rectify the comparator's kickback. Each decision lifts
+   both inputs by 3 mV and its reset takes the lift back; the buffer's strong pull-down removed the
+   lift while its 1.3 uA pull-up restored the following fall only slowly, so VRST sank by 1.3 mV over
+   ten decisions (3.2 mV with a larger comparator) and the zero count moved by +0.2 to +0.5 count
+   (``signoff sim`` of the zero_offset bench on circuits that were not committed).
+
+   The integrator now holds VREF, a copy of INT's capacitor and reset switch that RST connects to VRST
+   together with INT, and the comparator compares INT with VREF. Both hold the level of VRST at the
+   instant RST opens, with equal injected charge, so the buffer's offset and noise leave the count,
+   and both inputs are floating 8 pF, so the kickback stays common mode. VR's own capacitor had no
+   other use and became VREF's. The reset level then sits within 0.004 mV of VREF in every sample.
+   The comparator's offset, 1.38 mV one sigma (0.27 count), was then the whole spread, which still
+   left a part 2.3 sigma low on the floor. The input pair went from 6 um by 1 um to 24 um by 2 um, the
+   latch devices from 1 um by 0.5 um to 3 um by 1 um, and the tail from 0.3 um to 0.6 um wide. A 96 um2
+   pair reached 0.104 count for twice the gate area, and with it twice the gate leakage on INT and
+   VREF, and a 64 um2 pair behind the 0.3 um tail took 48 ns to decide. The zero count's shift is now
+   0.114 count one sigma and -0.30 to +0.17 count over the 40 samples.
+
+   The larger comparator draws 4.0 uW while it is clocked against 1.25 uW, so the VDDA power at 16
+   cells rose from 12.2 to 13.4 uW at tt_27C_1v20 and the energy from 155.8 to 172 pJ. It reads INT
+   about 6 ns after the falling clock edge, against 2.4 ns, and takes up to 27 ns to decide a
+   fraction of a mV at ss_0C_1v08. VRST now drives 16 pF while RST is closed, and its loop margin of
+   60.7 degrees (fs_0C_1v08) is the least of every loop. INT and VREF settle within 0.25 mV 17.3 us
+   after a 1 us supply ramp at ss_0C_1v08 (a transient of vr_ref and the integrator alone), inside
+   the 25 us that RST_N stays low. The zero-cell residue now reads 0.64 to 0.66 count at tt and the
+   cold corners and 1.35 at ff_70C_1v32, 0.65 count from a reading of 2 (``signoff sim`` of the
+   conversion bench at each corner, on the circuits of commit 030bcbd).
+
 Wordline level and read ports
 -----------------------------
 
@@ -303,8 +344,12 @@ Stops inside a comparator decision
    every retry down to 6e-20 s failing (``signoff sim`` of each deck on the circuits of commit
    673b587, with the shunt at 1 aF). Each stop repeated when its deck was run again, and gmin at
    1e-14 or a largest step of 40 ns did not help. Both decks ran through with reltol=1e-4, at 1.8
-   times the CPU, and with the node shunt raised from 1 aF to 10 aF at no cost in CPU, which the
-   whole-column decks now carry. 10 aF is still far below any wire load of the column.
+   times the CPU, and with the node shunt raised from 1 aF to 10 aF at no cost in CPU. With the
+   48 um2 comparator pair (Reset level below the comparator's threshold, above), the decode run's
+   conversion of 4 to 0 cells in mismatch sample 5 at tt_27C_1v20 stopped the same way at 24.711 us,
+   11 ns into a decision of the count, on commit 030bcbd. The saved deck stopped at the same point
+   when run again, and at 26.02 us with reltol=5e-4, and ran through with a 30 aF shunt, which the
+   whole-column decks now carry. 30 aF is still far below any wire load of the column.
 
 Logic outputs at 0 until the first clock edge
    On the extracted core, mismatch sample 9 of the trim bench stopped at 50.55 ns, the first rising

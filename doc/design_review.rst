@@ -484,3 +484,8 @@ each finding, its fix and the test or run that covers it.
      - The row is off ``signoff/pending``; the cause is in the design notes. The fault is caught by
        2.8 degrees at one corner.
      - The faults check of the CI run on commit 673b587 (caught at sf_0C_1v08).
+   * - T11
+     - VRST's offset (11.5 mV one sigma) set INT's start against VR, so low parts lost their zero count.
+     - serious
+     - The comparator compares INT with VREF, reset with INT; larger comparator.
+     - Rows reset_offset, zero_shift, zero_spread; ``make decode``.

@@ -12,7 +12,8 @@ mismatch-tolerant wide-bandwidth current mirror (flipped-follower form): the bit
 feedback device Mf, while the gate capacitance of the large matched pair M1-M2 sits off the input. A dual
 slope conversion charges an 8 pF cap_cmim with the column current for 16 cycles and discharges it with
 four unit currents from an NMOS copy of the mirror while the count runs. A StrongARM latch ends the count,
-so capacitance and clock period cancel.
+so capacitance and clock period cancel. The latch compares INT with VREF, a second 8 pF capacitor that
+the reset switch sets to the same level as INT, so the reset buffer's offset leaves the count.
 
 ```
 IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL--+
@@ -26,7 +27,7 @@ IREF --> rwl_bias --RWLH--+--> rwl_driver x16 --RWL[15:0]--> cim_cell x16 --RBL-
                                  NMOS mirror ----(DIS)---------->  INT, 8 pF cap_cmim
                                                                        |  reset to VRST (RST)
      vr_ref: VR = 0.32 VDDA; VRST and VDMP, two buffers of VR            |
-                                                VR -----------> comparator --> tally_ctrl --> COUNT[6:0]
+            VREF, 8 pF, reset to VRST with INT (RST) -----------> comparator --> tally_ctrl --> COUNT[6:0]
 ```
 
 ## Results
