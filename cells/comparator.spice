@@ -3,8 +3,8 @@
 .subckt comparator INP INN CLK OUT VDDA VSS
 
 * tail and input pair
-XMT tail CLK VDDA VDDA sg13_lv_pmos w=0.6u l=2u $ weak tail keeps the pair near weak inversion, so the latch offset is divided by a high gm/ID; decides 0.5 mV within 27 ns at ss_0C_1v08
-XM1 dp INP tail VDDA sg13_lv_pmos w=24u l=2u $ 48 um2 each: with the latch, 0.57 mV of offset one sigma (0.11 count), for 4 uW while clocked
+XMT tail CLK VDDA VDDA sg13_lv_pmos w=0.6u l=2u $ weak tail keeps the pair near weak inversion, so the latch offset is divided by a high gm/ID; decides 0.5 mV within 28 ns at ss_0C_1v08
+XM1 dp INP tail VDDA sg13_lv_pmos w=24u l=2u $ 48 um2 each: with the latch, 0.54 mV of offset one sigma (0.11 count), for 4 uW while clocked
 XM2 dn INN tail VDDA sg13_lv_pmos w=24u l=2u $ pair with XM1
 
 * latch
@@ -40,5 +40,13 @@ XON OUT nq VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives the logic input
 XOP OUT nq VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ twice XON for equal edges into the logic cell
 XDN qd q VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ dummy load on q
 XDP qd q VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ as XOP
+
+* estimated wire loads, 0.2 fF/um of Metal2
+* Without them a whole-column run stopped on "timestep too small" inside a decision.
+cw_tail tail VSS 5f $ 25 um along the pair's sources
+cw_dp dp VSS 3f $ 15 um from the pair to the latch
+cw_dn dn VSS 3f $ as cw_dp
+cw_op op VSS 2f $ 10 um around the latch
+cw_on on VSS 2f $ as cw_op
 
 .ends comparator

@@ -99,7 +99,7 @@ DECISION_PHASE = 0.5
 # The comparator reads INT as it stands about 6 ns after the falling edge of CLK, 0.06 count. Copies of
 # the comparator behind the macro's clock gate, each with its input falling through its reference at the
 # count's slope 1 ns later than the last, read a crossing 5.6 ns after an edge as already below and one
-# 6.6 ns after it as above at tt_27C_1v20; the same step lies at 4.2 ns at ff_70C_1v32 and 9.0 ns at
+# 6.6 ns after it as above at tt_27C_1v20; the same step lies at 5.2 ns at ff_70C_1v32 and 10.0 ns at
 # ss_0C_1v08, within AGREEMENT_COUNTS of this value.
 DECISION_DELAY = 6.1e-9
 # Accept a residue this far outside the count it should give, because the comparator's kickback moves
