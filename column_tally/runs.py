@@ -13,6 +13,12 @@ from . import frames, measure, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# A whole-column run can stop inside or just after a comparator decision on "timestep too small" at a
+# point that any change of the numerics moves (design notes), so such a run is made once more with the
+# node shunt of the bench circuit at RETRY_SHUNT in place of SHUNT, and says so.
+SHUNT = "cshunt=3e-17"
+RETRY_SHUNT = "cshunt=4e-17"
+STOPPED = re.compile(r"(?i)timestep too small")
 FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|no such vector|interrupted due to error|can't evaluate|undefined parameter")
 
@@ -79,15 +85,18 @@ def supply_lines(environment):
             f".param vdd={environment.vdd:g} vdd_dig={environment.vdd_dig:g}"]
 
 
-def deck(environment, plan, folder, through_result=False):
+def deck(environment, plan, folder, through_result=False, shunt=SHUNT):
     """A conversion deck for one plan, written into its own folder.
 
     The run stops once the last frame's DIS has fallen, since its count is then held, or with
     through_result after the last frame's cycle 127. It saves only DIS, the supplies and the result
-    pins."""
+    pins. shunt replaces the bench circuit's node shunt."""
     folder.mkdir(parents=True, exist_ok=True)
     macro = macro_text(folder)
     bench = (ROOT / "benches" / "column_bench.sp").read_text()
+    if bench.count(SHUNT) != 1:
+        raise ValueError(f"column_bench.sp holds {SHUNT} {bench.count(SHUNT)} times, not once")
+    bench = bench.replace(SHUNT, shunt)
     single_definitions({environment.netlist.name: _read(environment.netlist, "cells' netlist"),
                         environment.kit.name: _read(environment.kit, "kit's standard cells"),
                         "the macro and column netlists": macro, "column_bench.sp": bench})
@@ -163,14 +172,28 @@ def check_supplies(table, vdd, vdd_dig, settled_from=0.0, tolerance=1e-3):
             raise ValueError(f"the run held {what} at {worst:.4f} V, not the corner's {level:g} V")
 
 
+def simulate(environment, plan, folder, name, through_result=False):
+    """Write and run one plan's deck; a run that stops on "timestep too small" is made once more with
+    RETRY_SHUNT, its first log kept as stopped.log. Any other failure, or a second stop, is raised."""
+    path = deck(environment, plan, folder, through_result)
+    try:
+        ngspice(path, folder / "run.log", f"run {name}")
+    except ValueError as error:
+        if not STOPPED.search(str(error)):
+            raise
+        (folder / "run.log").replace(folder / "stopped.log")
+        print(f"run {name} stopped: {error}; running it again with {RETRY_SHUNT}", flush=True)
+        path = deck(environment, plan, folder, through_result, RETRY_SHUNT)
+        ngspice(path, folder / "run.log", f"run {name} with {RETRY_SHUNT}")
+
+
 def run(environment, plan, name, through_result=False):
     """Run one plan and return each frame's count from its DIS pulse, checked against the pins where
     the run held them. Any ngspice error, or a supply other than the corner's, is raised, never read as
     a count."""
     folder = environment.folder / name
-    path = deck(environment, plan, folder, through_result)
     print(f"run {name}: {len(plan.frames)} frames", flush=True)
-    ngspice(path, folder / "run.log", f"run {name}")
+    simulate(environment, plan, folder, name, through_result)
     table = measure.read_table(folder / "pins.txt")
     check_supplies(table, environment.vdd, environment.vdd_dig)
     found = frames.dis_results(table, plan, environment.vdd_dig)

@@ -190,3 +190,49 @@ def test_supplies_settled_after_the_record_or_without_time_fail():
     del table["time"]
     with pytest.raises(ValueError, match="lacks time"):
         runs.check_supplies(table, 1.08, 1.08, settled_from=1e-6)
+
+
+def fake_ngspice(outcomes, calls):
+    """An ngspice that writes its log and fails with each given message in turn, or passes on None."""
+    def run(path, log, label):
+        calls.append(path.read_text())
+        log.write_text(f"log of call {len(calls)}\n")
+        outcome = outcomes[len(calls) - 1]
+        if outcome:
+            raise ValueError(f"ngspice failed on {path} (exit 1): {outcome}; see {log.name}")
+        return 1.0
+    return run
+
+
+def test_a_stopped_run_is_made_again_with_the_other_shunt(tmp_path, monkeypatch):
+    if not (runs.ROOT / "build" / "rtl" / "tally_ctrl.vvp").is_file():
+        pytest.fail("build/rtl/tally_ctrl.vvp is missing: make test builds it first")
+    calls = []
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 2.4711e-05, timestep = 6.25e-20: cause unrecorded."
+    monkeypatch.setattr(runs, "ngspice", fake_ngspice([stop, None], calls))
+    folder = tmp_path / "run"
+    runs.simulate(environment(tmp_path), runs.reading(8, (16,)), folder, "run")
+    assert len(calls) == 2
+    assert runs.SHUNT in calls[0] and runs.RETRY_SHUNT not in calls[0]
+    assert runs.RETRY_SHUNT in calls[1] and runs.SHUNT not in calls[1]
+    assert (folder / "stopped.log").read_text() == "log of call 1\n"
+    assert (folder / "run.log").read_text() == "log of call 2\n"
+
+
+@pytest.mark.parametrize("outcomes, words", [
+    (["Error: unknown subckt: column", None], "unknown subckt"),
+    (["Timestep too small; time = 1e-6", "Timestep too small; time = 2e-6"], "time = 2e-6"),
+])
+def test_other_failures_and_a_second_stop_are_raised(tmp_path, monkeypatch, outcomes, words):
+    if not (runs.ROOT / "build" / "rtl" / "tally_ctrl.vvp").is_file():
+        pytest.fail("build/rtl/tally_ctrl.vvp is missing: make test builds it first")
+    calls = []
+    monkeypatch.setattr(runs, "ngspice", fake_ngspice(outcomes, calls))
+    with pytest.raises(ValueError, match=words):
+        runs.simulate(environment(tmp_path), runs.reading(8, (16,)), tmp_path / "run", "run")
+    assert len(calls) == (1 if "subckt" in words else 2)
+
+
+def test_the_bench_circuit_holds_the_shunt_once():
+    text = (runs.ROOT / "benches" / "column_bench.sp").read_text()
+    assert text.count(runs.SHUNT) == 1 and runs.RETRY_SHUNT not in text
