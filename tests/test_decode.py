@@ -56,3 +56,11 @@ def test_decoded_compares_with_the_datasheet_rule():
     # a part whose zero count fell to the floor reads one cell low at two cells
     floored = TrimResult(15, 61, (Sample(8, 0, 58), Sample(15, 0, 61)), 4.69)
     assert decode.decoded(floored, {2: 4, 1: 0})[2] == 1
+
+
+def test_table_pads_each_column_to_its_widest_cell():
+    from column_tally.tables import simple_table
+    assert simple_table(["A", "Bee"], [["long", "1"], ["x", "22"]]) == [
+        "====  ===", "A     Bee", "====  ===", "long  1", "x     22", "====  ==="]
+    with pytest.raises(ValueError, match="2 cells"):
+        simple_table(["A", "Bee"], [["only one"]])

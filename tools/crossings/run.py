@@ -11,6 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from column_tally import tables  # noqa: E402
+
 CONFIG = "tools/crossings/crossings.toml"
 TABLE = ROOT / "doc" / "crossings.rst"
 
@@ -133,12 +137,7 @@ def rows(block, bench, options, shown, checks, corner, result):
 
 
 def table(lines):
-    header = ["Block", "Bench", "Crossing", "Supply", "Figures", "State"]
-    widths = [max(len(str(line[column])) for line in lines + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(name.ljust(width) for name, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return text + [rule]
+    return tables.simple_table(["Block", "Bench", "Crossing", "Supply", "Figures", "State"], lines)
 
 
 def main():

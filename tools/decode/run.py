@@ -9,6 +9,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from column_tally import tables  # noqa: E402
+
 CONFIG = "tools/decode/decode.toml"
 OUT = ROOT / "build" / "decode"
 TABLE = ROOT / "doc" / "decode.rst"
@@ -31,11 +35,8 @@ def sample_row(folder):
 
 
 def table(rows):
-    header = ["Sample", "Code", "COUNT(0)", "Slope", "Gain error %", "COUNT at 0 to 16 cells", "Wrong at"]
-    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return [rule, line(header), rule, *map(line, rows), rule]
+    return tables.simple_table(["Sample", "Code", "COUNT(0)", "Slope", "Gain error %", "COUNT at 0 to 16 cells",
+                                "Wrong at"], rows)
 
 
 def main():
