@@ -237,9 +237,10 @@ def comparator_deck(header, netlist, kit, vdd, vdd_dig):
              f".include {header}",
              f".include {netlist}",
              f".include {kit}",
-             "* A raised itl4 and 1 aF on every node let a failed time point retry at a smaller step,",
-             "* as the whole-column decks do, since the clock edge stopped the slow corners without them.",
-             ".option method=gear reltol=1e-4 rshunt=1e12 itl4=200 cshunt=1e-18",
+             "* A raised itl4 and a shunt capacitor on every node let a failed time point retry at a smaller",
+             "* step, as in the whole-column decks: the clock edge stopped the slow corners without them, and",
+             "* with 1 aF a decision of the 48 um2 pair stopped the run at fs_0C_1v08.",
+             f".option method=gear reltol=1e-4 rshunt=1e12 itl4=200 {runs.SHUNT}",
              "",
              "* supplies",
              f"vdda vdda 0 pwl(0 0 {SUPPLY_RAMP_S:g} {vdd})",
@@ -514,10 +515,23 @@ def read_parameters(path):
 # block runs
 
 def simulate(folder, name, text):
-    """One ngspice run of a deck in the folder; returns its CPU time. Any error is raised."""
+    """One ngspice run of a deck in the folder; returns its CPU time.
+
+    A deck with the whole-column decks' node shunt that stops on "timestep too small" is run once more
+    with their second shunt, as a whole-column run is (runs.simulate), its first log kept as
+    NAME_stopped.log. Any other error, or a second stop, is raised."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    return runs.ngspice(deck, folder / f"{name}.log", f"block run {name}")
+    try:
+        return runs.ngspice(deck, folder / f"{name}.log", f"block run {name}")
+    except ValueError as error:
+        if not runs.STOPPED.search(str(error)) or text.count(runs.SHUNT) != 1:
+            raise
+        (folder / f"{name}.log").replace(folder / f"{name}_stopped.log")
+        print(f"block run {name} stopped short ({name}_stopped.log); running it again with {runs.RETRY_SHUNT}",
+              flush=True)
+        deck.write_text(text.replace(runs.SHUNT, runs.RETRY_SHUNT))
+        return runs.ngspice(deck, folder / f"{name}.log", f"block run {name} with {runs.RETRY_SHUNT}")
 
 
 def block_runs(environment):

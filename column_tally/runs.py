@@ -182,7 +182,8 @@ def simulate(environment, plan, folder, name, through_result=False):
         if not STOPPED.search(str(error)):
             raise
         (folder / "run.log").replace(folder / "stopped.log")
-        print(f"run {name} stopped: {error}; running it again with {RETRY_SHUNT}", flush=True)
+        # Print no line of the stopped log, which signoff would take for the bench's own failure.
+        print(f"run {name} stopped short (stopped.log); running it again with {RETRY_SHUNT}", flush=True)
         path = deck(environment, plan, folder, through_result, RETRY_SHUNT)
         ngspice(path, folder / "run.log", f"run {name} with {RETRY_SHUNT}")
 
