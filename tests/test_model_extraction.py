@@ -254,21 +254,9 @@ def test_block_decks_record_both_supplies_after_their_ramp(deck):
     assert wrdata.endswith("supply_analog supply_logic") or " supply_analog supply_logic " in wrdata
 
 
-def block_ngspice(outcomes, calls):
-    """An ngspice that writes its log and fails with each given message in turn, or passes on None."""
-    def run(path, log, label):
-        calls.append(path.read_text())
-        log.write_text(f"log of call {len(calls)}\n")
-        outcome = outcomes[len(calls) - 1]
-        if outcome:
-            raise ValueError(f"ngspice failed on {path} (exit 1): {outcome}; see {log.name}")
-        return 2.0
-    return run
-
-
-def test_a_stopped_block_run_is_made_again_with_the_other_shunt(tmp_path, monkeypatch):
+def test_a_stopped_block_run_is_made_again_with_the_other_shunt(tmp_path, monkeypatch, scripted_ngspice):
     calls = []
-    monkeypatch.setattr(model.runs, "ngspice", block_ngspice(["Timestep too small; time = 1.8e-05", None], calls))
+    monkeypatch.setattr(model.runs, "ngspice", scripted_ngspice(["Timestep too small; time = 1.8e-05", None], calls, 2.0))
     text = model.comparator_deck("h.spice", "c.spice", "k.spice", 1.08, 1.08)
     assert model.simulate(tmp_path, "comparator", text) == 2.0
     assert model.runs.SHUNT in calls[0] and model.runs.RETRY_SHUNT in calls[1]
@@ -278,17 +266,18 @@ def test_a_stopped_block_run_is_made_again_with_the_other_shunt(tmp_path, monkey
 
 @pytest.mark.parametrize("outcomes, calls_made", [(["Error: no such vector vref", None], 1),
                                                   (["Timestep too small; a", "Timestep too small; b"], 2)])
-def test_other_block_run_failures_and_a_second_stop_are_raised(tmp_path, monkeypatch, outcomes, calls_made):
+def test_other_block_run_failures_and_a_second_stop_are_raised(tmp_path, monkeypatch, scripted_ngspice, outcomes,
+                                                                 calls_made):
     calls = []
-    monkeypatch.setattr(model.runs, "ngspice", block_ngspice(outcomes, calls))
+    monkeypatch.setattr(model.runs, "ngspice", scripted_ngspice(outcomes, calls))
     with pytest.raises(ValueError):
         model.simulate(tmp_path, "comparator", model.comparator_deck("h", "c", "k", 1.2, 1.2))
     assert len(calls) == calls_made
 
 
-def test_a_deck_without_the_shunt_is_not_run_again(tmp_path, monkeypatch):
+def test_a_deck_without_the_shunt_is_not_run_again(tmp_path, monkeypatch, scripted_ngspice):
     calls = []
-    monkeypatch.setattr(model.runs, "ngspice", block_ngspice(["Timestep too small; a", None], calls))
+    monkeypatch.setattr(model.runs, "ngspice", scripted_ngspice(["Timestep too small; a", None], calls))
     with pytest.raises(ValueError, match="Timestep too small"):
         model.simulate(tmp_path, "mirror", "* a deck\n.option method=gear\n")
     assert len(calls) == 1

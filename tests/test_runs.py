@@ -192,24 +192,12 @@ def test_supplies_settled_after_the_record_or_without_time_fail():
         runs.check_supplies(table, 1.08, 1.08, settled_from=1e-6)
 
 
-def fake_ngspice(outcomes, calls):
-    """An ngspice that writes its log and fails with each given message in turn, or passes on None."""
-    def run(path, log, label):
-        calls.append(path.read_text())
-        log.write_text(f"log of call {len(calls)}\n")
-        outcome = outcomes[len(calls) - 1]
-        if outcome:
-            raise ValueError(f"ngspice failed on {path} (exit 1): {outcome}; see {log.name}")
-        return 1.0
-    return run
-
-
-def test_a_stopped_run_is_made_again_with_the_other_shunt(tmp_path, monkeypatch):
+def test_a_stopped_run_is_made_again_with_the_other_shunt(tmp_path, monkeypatch, scripted_ngspice):
     if not (runs.ROOT / "build" / "rtl" / "tally_ctrl.vvp").is_file():
         pytest.fail("build/rtl/tally_ctrl.vvp is missing: make test builds it first")
     calls = []
     stop = "doAnalyses: TRAN:  Timestep too small; time = 2.4711e-05, timestep = 6.25e-20: cause unrecorded."
-    monkeypatch.setattr(runs, "ngspice", fake_ngspice([stop, None], calls))
+    monkeypatch.setattr(runs, "ngspice", scripted_ngspice([stop, None], calls))
     folder = tmp_path / "run"
     runs.simulate(environment(tmp_path), runs.reading(8, (16,)), folder, "run")
     assert len(calls) == 2
@@ -223,11 +211,11 @@ def test_a_stopped_run_is_made_again_with_the_other_shunt(tmp_path, monkeypatch)
     (["Error: unknown subckt: column", None], "unknown subckt"),
     (["Timestep too small; time = 1e-6", "Timestep too small; time = 2e-6"], "time = 2e-6"),
 ])
-def test_other_failures_and_a_second_stop_are_raised(tmp_path, monkeypatch, outcomes, words):
+def test_other_failures_and_a_second_stop_are_raised(tmp_path, monkeypatch, scripted_ngspice, outcomes, words):
     if not (runs.ROOT / "build" / "rtl" / "tally_ctrl.vvp").is_file():
         pytest.fail("build/rtl/tally_ctrl.vvp is missing: make test builds it first")
     calls = []
-    monkeypatch.setattr(runs, "ngspice", fake_ngspice(outcomes, calls))
+    monkeypatch.setattr(runs, "ngspice", scripted_ngspice(outcomes, calls))
     with pytest.raises(ValueError, match=words):
         runs.simulate(environment(tmp_path), runs.reading(8, (16,)), tmp_path / "run", "run")
     assert len(calls) == (1 if "subckt" in words else 2)
