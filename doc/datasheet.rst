@@ -123,12 +123,15 @@ code 8, picks a code, and reads 16 cells at that code and then at steps of one u
 trim moves it by at most 0.32 count. A reading whose 16-cell count is not above the 0-cell count (a
 swapped pattern order), or that lacks a count, raises ``ValueError``.
 
-Each part reads a small count of its own at 0 cells, from its comparator's offset. Decode COUNT with
-the two readings of the trim that production keeps beside the code: COUNT(0), the 0-cell count read at
-code 8, and S, the slope at the chosen code (``result.slope``). The MAC is 16 (COUNT - COUNT(0)) / S,
-rounded to the nearest integer with a half rounded up, and held within 0 to 16
-(``column_tally.trim.decode(count, result)``). For a part that reads 0 at 0 cells and a slope of 64
-this is COUNT / 4 rounded.
+Each part reads a small count of its own at 0 cells: the pedestal's residue, moved by the
+comparator's offset against VREF (the reset level adds almost nothing, because VREF is reset with
+INT). Decode COUNT with the two readings of the trim that production keeps beside the code:
+COUNT(0), the 0-cell count read at code 8, and S, the slope at the chosen code (``result.slope``).
+The MAC is 16 (COUNT - COUNT(0)) / S, rounded to the nearest integer with a half rounded up, and held
+within 0 to 16 (``column_tally.trim.decode(count, result)``). For a part that reads 0 at 0 cells and
+a slope of 64 this is COUNT / 4 rounded. The ten mismatch samples of the trim bench, each trimmed at
+tt_27C_1v20 by ``column_tally.trim.trim``, convert each of 0 to 16 active cells on the transistors
+to a count that this rule decodes to its MAC (table Decode of trimmed parts, written by ``make decode``).
 
 Model
 -----
@@ -166,66 +169,71 @@ UNIT_SCALE       1.0      scale of this column's unit current against IREF; it c
                           count except through the integrator window
 ===============  =======  ====================================================================
 
-For an array, draw GAIN_ERROR from the ratio's sigma over mean before trim (1.4%, ratio bench), and
-OFFSET from the spread of the whole zero count, the reset level and the comparator together: 0.57 mV
-one sigma (0.114 count, zero_offset bench, 40 samples at tt_27C_1v20). The sweep bench trims the model at every corner with
-the production trim and gives its INL. The transistor sweep bench does the same at tt_27C_1v20 and
-then converts the transistors at the model's trim code and compares the counts.
+For an array, draw GAIN_ERROR from the ratio's sigma over mean before trim (the ratio row under
+Characteristics), and OFFSET from the spread of the whole zero count, the reset level and the
+comparator together, taken at the comparator's input: 0.54 mV one sigma (zero_offset bench, 40
+mismatch samples at tt_27C_1v20, whose shift of the zero count in counts is under Characteristics).
+The sweep bench trims the model at every corner with the production trim and gives its INL. The
+transistor sweep bench does the same at tt_27C_1v20 and then converts the transistors at the model's
+trim code and compares the counts.
 
 Characteristics
 ---------------
 
-Figures from the CI run of ``.ci/run`` on a clean clone of commit 673b587 (``signoff run
+Figures from the CI run of ``.ci/run`` on a clean clone of commit 9e65dea (``signoff run
 signoff/column_tally.toml``), at the corners named. The source column says where each comes from:
 the transistors (the drawn core as extracted, the other blocks as schematics, and whole-column runs
 with tally_ctrl in Icarus), the real-number model with its parameters from the same corner's block
 runs, or the logic alone. The specification's limit stands beside each; a row not met is listed in
 ``signoff/pending``.
 
-====================================  ========================  =====================  ==============  ===========  ==========
-Characteristic                        Condition                 Value                  Limit           Source       Bench
-====================================  ========================  =====================  ==============  ===========  ==========
-Conversion time                       10 MHz clock              12.8 us (128 cycles)   --              --           --
-Power-up wait after RST_N             10 MHz clock              8 us (80 cycles)       --              --           --
-Counts per active cell                trimmed                   4                      --              --           --
-MAC errors                            each of five corners      0 in 4 VALID frames    0               transistors  conversion
-COUNT at 0 cells                      ff_70C_1v32               1                      at most 1       transistors  conversion
-COUNT at 0 cells, to a fraction       ff_70C_1v32               1.43                   --              transistors  conversion
-Leakage of 16 off cells               ff_70C_1v32               0.24 count (6.0 nA)    0.24, budget    transistors  --
-VDDA power, 16 cells                  tt_27C_1v20               12.2 uW                at most 16 uW   transistors  conversion
-Energy per conversion                 tt_27C_1v20               155.8 pJ               80 pJ, stretch  transistors  conversion
-INL after trim, endpoint fit          tt, ss, fs                0.25 cell              at most 0.5     model        sweep
-INL after trim, endpoint fit          ff, sf                    0 cell                 at most 0.5     model        sweep
-INL after trim, endpoint fit          tt_27C_1v20, code 6       0.25 cell              at most 0.5     transistors  tr. sweep
-Model against transistors             tt_27C_1v20, 0-16 cells   at most 1 count        at most 1       both         tr. sweep
-Counted gain at code 8, before trim   tt, 10 samples            mean 1.003, sigma 1.9% 0.998-1.024     transistors  trim
-Counted gain at code 8, mean -/+ 3s   tt, 10 samples            0.946 to 1.061         0.935-1.087     transistors  trim
-Trim code picked                      tt, 10 samples            5 to 11                1 to 14         transistors  trim
-Trim code picked on the model         each of five corners      5 (ss, sf) to 8 (ff)   1 to 14         model        sweep
-Gain error after trim                 tt, 10 samples            at most 1.56%          at most 3%      transistors  trim
-Ratio sigma over mean, before trim    tt, 30 samples            1.40%                  at most 2%      transistors  ratio
-Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.97% (ff)     at most 2%      transistors  drift
-Settling, 8 to 9 cells, 1%            ss_0C_1v08                119.3 ns               at most 200 ns  transistors  settle
-Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          124.5 ns               at most 200 ns  transistors  settle
-Least phase margin                    five corners              65.6 deg (ff, RWLH)    at least 45     transistors  stability
-Mirror knee above window top          105 nA, code 15, +3 sig.  5.9 mV (ff, 1.08 V)    at least 0      transistors  compliance
-RWLH offset against RWLREF            tt, 30 samples            2.68 mV at most,       6 mV, 2 mV      schematic    rwlh_offset
+====================================  ========================  ======================  ==============  ===========  ===========
+Characteristic                        Condition                 Value                   Limit           Source       Bench
+====================================  ========================  ======================  ==============  ===========  ===========
+Conversion time                       10 MHz clock              12.8 us (128 cycles)    --              --           --
+Power-up wait after RST_N             10 MHz clock              8 us (80 cycles)        --              --           --
+Counts per active cell                trimmed                   4                       --              --           --
+MAC errors                            each of five corners      0 in 4 VALID frames     0               transistors  conversion
+COUNT at 0 cells                      ff_70C_1v32               1                       at most 1       transistors  conversion
+COUNT at 0 cells, to a fraction       ff_70C_1v32               1.36                    --              transistors  conversion
+Leakage of 16 off cells               ff_70C_1v32               0.24 count (6.0 nA)     0.24, budget    transistors  --
+VDDA power, 16 cells                  tt_27C_1v20               13.5 uW                 at most 16 uW   transistors  conversion
+Energy per conversion                 tt_27C_1v20               172.4 pJ                80 pJ, stretch  transistors  conversion
+INL after trim, endpoint fit          tt, ss, fs                0.25 cell               at most 0.5     model        sweep
+INL after trim, endpoint fit          ff, sf                    0 cell                  at most 0.5     model        sweep
+INL after trim, endpoint fit          tt_27C_1v20, code 6       0.38 cell               at most 0.5     transistors  tr. sweep
+Model against transistors             tt_27C_1v20, 0-16 cells   at most 1 count         at most 1       both         tr. sweep
+Counted gain at code 8, before trim   tt, 10 samples            mean 1.020, sigma 1.3%  0.998-1.024     transistors  trim
+Counted gain at code 8, mean -/+ 3s   tt, 10 samples            0.982 to 1.059          0.935-1.087     transistors  trim
+Trim code picked                      tt, 10 samples            4 to 8                  1 to 14         transistors  trim
+Trim code picked on the model         each of five corners      5 (ss, sf) to 8 (ff)    1 to 14         model        sweep
+Gain error after trim                 tt, 10 samples            at most 1.56%           at most 3%      transistors  trim
+Reset level against VREF              tt, 40 samples            0.0035 mV at most       at most 0.5 mV  schematic    zero_offset
+Zero count's shift                    tt, 40 samples            -0.30 to +0.165 count   -/+ 0.45 count  schematic    zero_offset
+Zero count's shift, one sigma         tt, 40 samples            0.109 count             at most 0.15    schematic    zero_offset
+Ratio sigma over mean, before trim    tt, 30 samples            1.64%                   at most 2%      transistors  ratio
+Ratio drift after trim                0 to 70 C, 1.08-1.32 V    at most 0.97% (ff)      at most 2%      transistors  drift
+Settling, 8 to 9 cells, 1%            ss_0C_1v08                119.3 ns                at most 200 ns  transistors  settle
+Settling, 8 to 9 cells, 1%            ff, 70 C, 1.08 V          124.5 ns                at most 200 ns  transistors  settle
+Least phase margin                    five corners              60.7 deg (fs, VRST)     at least 45     transistors  stability
+Mirror knee above window top          105 nA, code 15, +3 sig.  5.9 mV (ff, 1.08 V)     at least 0      transistors  compliance
+RWLH offset against RWLREF            tt, 30 samples            2.68 mV at most,        6 mV, 2 mV      schematic    rwlh_offset
                                                                 1.01 mV one sigma
-Column mirror ratio, core alone       17 units, code 8          0.9959 to 1.0044       0.99 to 1.01    extracted    core_ratio
-Logic bench and reset test            347 frames                0 failures in 184,665  0               logic        logic
-Setup slack of the routed logic       slow and fast, 5% derate  7.82 ns                at least 0      routed       flow
-Hold slack of the routed logic        slow and fast, 5% derate  0.103 ns               at least 0      routed       flow
-Router and DRC violations             routed logic              0                      0               routed       flow
-====================================  ========================  =====================  ==============  ===========  ==========
+Column mirror ratio, core alone       17 units, code 8          0.9959 to 1.0044        0.99 to 1.01    extracted    core_ratio
+Logic bench and reset test            347 frames                0 failures in 184,665   0               logic        logic
+Setup slack of the routed logic       slow and fast, 5% derate  7.82 ns                 at least 0      routed       flow
+Hold slack of the routed logic        slow and fast, 5% derate  0.103 ns                at least 0      routed       flow
+Router and DRC violations             routed logic              0                       0               routed       flow
+====================================  ========================  ======================  ==============  ===========  ===========
 
 The RWLH offset comes from rwl_bias alone, a schematic. The column mirror's ratio on the core alone
 comes from ``signoff run signoff/mirror_core.toml`` at tt_27C_1v20, ss_0C_1v08 and ff_70C_1v32.
 
 COUNT at 0 cells to a fraction is the conversion bench's figure count_zero_residue, the larger of its
 two frames with no active cell. It is the time at which INT falls through VREF, in clock periods after
-the comparator's fourth decision and less the comparator's own delay of 2.4 ns, so its integer part
-is COUNT. At ff_70C_1v32 it reads 1.43, 0.57 count below a reading of 2; at tt_27C_1v20 it reads
-0.60, and at the other corners 0.54 (ss) to 0.67 (fs). The leakage is that of 16 read ports whose
+the comparator's fourth decision and less the comparator's own delay of 6.1 ns, so its integer part
+is COUNT. At ff_70C_1v32 it reads 1.36, 0.64 count below a reading of 2; at tt_27C_1v20 it reads
+0.64, and at the other corners 0.64 (sf) to 0.66 (fs). The leakage is that of 16 read ports whose
 cells store 1 with their wordlines off, while the column mirror holds RBL at its level for the
 pedestal alone, against one port's unit current (a DC run at ff_70C_1v32 on commit 2ff468c, whose
 cells and read ports the present design keeps). Its budget is the measured value. The leakage
@@ -235,10 +243,10 @@ absorbs, and an offset, which the endpoint INL does not see and COUNT at 0 cells
 The conversion bench runs its frames at code 6, the code that the trim procedure gives the model at
 tt_27C_1v20, since production sets the gain once at 27 C and the macro keeps that code at every
 corner. On the model the procedure picks code 6 at tt and fs, 5 at ss and sf, and 8 at ff (sweep
-bench), and the transistor sweep converts the transistors at tt_27C_1v20 at code 6, where four of
-the 17 counts (6, 7, 11 and 12 cells) read one count above the model's. The ten mismatch samples
-of the trim bench read slopes of 62 to 66 counts at code 8 (a mean of 1.003 of 64 and a sigma of
-1.9%) and picked codes 5 to 11, which leaves four codes of range above and five below. The DC ratio
+bench), and the transistor sweep converts the transistors at tt_27C_1v20 at code 6, where five of
+the 17 counts (5, 9, 10, 11 and 16 cells) read one count below the model's. The ten mismatch samples
+of the trim bench read slopes of 64 to 67 counts at code 8 and picked codes 4 to 8, which leaves
+seven codes of range above and four below. The DC ratio
 of the column's 16-cell current to the discharge current at code 8 reads 1.024 to 1.032 at the five
 corners (drift bench, 1.027 at tt_27C_1v20): the discharge's 0.967 of four units sets it above 1 to
 make up for the charge that OUTP keeps, which a DC bench does not see, and the drift bench's own
@@ -272,7 +280,7 @@ Curves
 ------
 
 Every curve is drawn by ``make plots`` from the run folders of the CI run on a clean clone of
-commit 673b587.
+commit 9e65dea.
 
 .. figure:: sweep.png
 

@@ -121,17 +121,28 @@ Reset level below the comparator's threshold
    latch devices from 1 um by 0.5 um to 3 um by 1 um, and the tail from 0.3 um to 0.6 um wide. A 96 um2
    pair reached 0.104 count for twice the gate area, and with it twice the gate leakage on INT and
    VREF, and a 64 um2 pair behind the 0.3 um tail took 48 ns to decide. The zero count's shift is now
-   0.114 count one sigma and -0.30 to +0.17 count over the 40 samples.
+   0.114 count one sigma and -0.30 to +0.17 count over the 40 samples, and 0.109 count and -0.30 to
+   +0.165 count once the comparator's inner nodes carried their wire loads (Stops inside a comparator
+   decision, below).
 
    The larger comparator draws 4.0 uW while it is clocked against 1.25 uW, so the VDDA power at 16
    cells rose from 12.2 to 13.4 uW at tt_27C_1v20 and the energy from 155.8 to 172 pJ. It reads INT
-   about 6 ns after the falling clock edge, against 2.4 ns, and takes up to 27 ns to decide a
+   about 6 ns after the falling clock edge, against 2.4 ns, and takes up to 28 ns to decide a
    fraction of a mV at ss_0C_1v08. VRST now drives 16 pF while RST is closed, and its loop margin of
    60.7 degrees (fs_0C_1v08) is the least of every loop. INT and VREF settle within 0.25 mV 17.3 us
    after a 1 us supply ramp at ss_0C_1v08 (a transient of vr_ref and the integrator alone), inside
    the 25 us that RST_N stays low. The zero-cell residue now reads 0.64 to 0.66 count at tt and the
    cold corners and 1.35 at ff_70C_1v32, 0.65 count from a reading of 2 (``signoff sim`` of the
    conversion bench at each corner, on the circuits of commit 030bcbd).
+
+   With XCR gone from vr_ref, every mismatch bench draws other parts under the same sample numbers:
+   the ratio bench's sigma over mean moved from 0.0140 to 0.0164 over its 30 samples, with the
+   mirrors unchanged. The trim bench's ten parts read slopes of 64 to 67 counts at code 8 against 62
+   to 66, a mean gain of 1.020 against 1.003, near the column without mismatch, whose trim picks code
+   6 at tt_27C_1v20 (sweep bench), and they pick codes 4 to 8 against 5 to 11 (CI run on commit
+   9e65dea). A part whose zero count falls to the floor reads a lower slope, and no sample of the
+   zero_offset bench now comes within 0.3 count of the floor. The reset offsets of the earlier ten
+   parts were not measured, so how much of the old mean's shortfall came from the floor is not known.
 
 Wordline level and read ports
 -----------------------------
@@ -349,7 +360,26 @@ Stops inside a comparator decision
    conversion of 4 to 0 cells in mismatch sample 5 at tt_27C_1v20 stopped the same way at 24.711 us,
    11 ns into a decision of the count, on commit 030bcbd. The saved deck stopped at the same point
    when run again, and at 26.02 us with reltol=5e-4, and ran through with a 30 aF shunt, which the
-   whole-column decks now carry. 30 aF is still far below any wire load of the column.
+   whole-column decks now carry. 30 aF is still far below any wire load of the column. The next
+   decode run, on commit e3ebd79, stopped the same way in sample 6, converting 16 to 11 cells, at
+   66.911 us, 11 ns after the falling edge, with op at 0.10 V and on at 0.35 V. The comparator's inner
+   nodes carried no wire load, unlike every other cell's. With 5 fF on the tail, 3 fF on dp and dn and
+   2 fF on op and on, the wire of a compact layout at 0.2 fF/um, the saved deck ran through, and the
+   comparator now carries them. The decode run on commit 6c0cacc then stopped in sample 7, converting
+   10 to 5 cells, at 15.922 us, 22 ns after a falling edge, with the decision made and every node of
+   the comparator at rest. Its saved deck stopped at the same point when run again, and ran through
+   with the logic bridge's delays at 200 ps, with the logic's delay at 2 ns, or with a 40 aF shunt, so
+   the stop follows the numerics and no change of the circuit removes it. A whole-column run of a
+   command bench that stops on "timestep too small" is therefore made once more with a 40 aF shunt
+   (``column_tally.runs.simulate``), which says so in the bench's log and keeps the first log as
+   stopped.log; a second stop, or any other error, still fails the run. The CI run on commit 5b1403f
+   then stopped in the sweep's comparator block run at fs_0C_1v08, at 18.07 us inside a decision,
+   with that deck's 1 aF shunt. With the whole-column decks' 30 aF it ran through, but the same run at
+   sf_0C_1v08 stopped at 11.88 us, at the first decision after the clock starts, and ran through with
+   40 aF. The block runs now carry the 30 aF shunt and are made again with 40 aF after a stop, as the
+   whole-column runs are. In the CI run on commit 9e65dea the block run at sf_0C_1v08 was made again
+   and ran through, and in the decode run on the same commit the runs of 10 to 5 cells of samples 5
+   and 7 were.
 
 Logic outputs at 0 until the first clock edge
    On the extracted core, mismatch sample 9 of the trim bench stopped at 50.55 ns, the first rising
@@ -555,3 +585,29 @@ Settle bench stepped at 0.2 ns
    step, so the 3 us run took 15,000 points and 186 s of one core at tt_27C_1v20. With a largest step
    of 2 ns it takes 14 s and gives the same 115.8 ns to the printed digit (``signoff sim`` of the
    settle bench at tt_27C_1v20 with each step, on the circuits of commit 673b587).
+
+Run time
+--------
+
+CI over its budget of CPU
+   The CI run on commit 673b587 took 12,866 s of user and 84 s of system time, 216 core-minutes, and
+   33.2 minutes of wall time on 8 cores (sign-off alone 32.5 minutes). The CI run on eb8a250, which
+   changed only the crossings generator, its test and the docs, took 13,732 s of user and 88 s of
+   system time, 230 core-minutes, and the CI run on 42e0d02, which added only a check of both
+   supplies to the model's block runs, 13,994 s and 88 s, 235 core-minutes; both gave every figure to
+   the printed digit. Like decks take about twice the CPU on the machine of these runs as on the
+   machine of the earlier CI runs: the sweep's block runs took 132 to 142 s a corner against about
+   60 s in the CI run on 110e38e (108 core-minutes), for the same comparator deck and a mirror deck
+   that differs by the core's VDDA track, and the whole-column run of 16 to 11 cells took 1,110 s of
+   ngspice CPU against 527 s. A profile of one whole-column run (perf over the first 90 s of the trim
+   bench's code-8 reading of sample 3) puts 59% of its time in the PSP model's evaluation and another
+   16% in the maths library's pow, log and exp; with KLU in place of ngspice's sparse solver the whole
+   reading took 254.7 s of one core against 251.8 s (the two run side by side with nothing else), so
+   the time goes with the transistors and the time points, not the solver. Of the run on 673b587, the
+   trim bench took 4,163 s of ngspice CPU over its 10 samples (five read twice), the transistor sweep
+   2,583 s (its block runs 143 s, its three whole-column runs of 4 to 0, 10 to 5 and 16 to 11 cells
+   497, 833 and 1,110 s, run side by side), and the sweep's block runs 684 s over the five corners. A
+   frame of long counts took 176 s of one core (the run of 16 to 11 cells, 6.3 frames) against the
+   plan's 60 s, and the longest serial chain, the transistor sweep's block runs and its run of 16 to
+   11 cells, 24 minutes of wall time against the plan's 15. No cut that keeps every bench's samples,
+   corners and frames has been made yet.
