@@ -15,10 +15,6 @@
 * cycles, then charged by 4 nA plus what the output resistance adds (about 12 nA in all), so
 * it climbs about 0.15 mV a cycle across VREF.
 
-vdda vdda 0 {vdd}
-vdd vdd 0 {vdd}
-vcomp vdda_comp 0 {vdd}
-
 * logic through kit cells
 vclk clk_in 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 vrst rst_in 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
@@ -40,6 +36,16 @@ cin outn 0 50f
 xvr vr vrst vdmp vdda 0 vr_ref
 xint outp outn chg dis rst vrst vdmp int vref vdda 0 integrator
 xcmp int vref clk out vdda_comp 0 comparator
+
+* the comparator's next stage, the logic's input cell, and the column's wire loads
+xlogic cmp out vdd 0 sg13g2_inv_1
+cw_int int 0 10f
+cw_vref vref 0 10f
+
+* supplies, at the corner's levels; the comparator on a source of its own, so its current is read alone
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+vcomp vdda_comp 0 {vdd}
 
 .save v(int) v(vref) v(clk) v(out) v(vdda) i(vcomp)
 .tran 1n 16u

@@ -1,6 +1,5 @@
 """Figures of the conversion bench, from the pin waveforms that its deck wrote."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -49,10 +48,10 @@ def figures(table, plan, vdd):
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.2
+    vdd, vdd_dig = bench.corner_supplies()
     print(f"frames of {PLAN.name}")
     table = bench.read_run_table("conversion.txt")
-    runs.check_supplies(table, vdd, float(os.environ.get("SIGNOFF_VDD_DIG") or vdd))
+    runs.check_supplies(table, vdd, vdd_dig)
     values, lines = figures(table, stimulus.load(PLAN), vdd)
     for line in lines:
         print(line)

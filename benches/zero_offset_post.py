@@ -1,6 +1,5 @@
 """Reset level and comparator threshold of the zero offset deck, and the shift that they give the zero count."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -70,9 +69,9 @@ def figures(table, vdd):
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
+    vdd, vdd_dig = bench.corner_supplies()
     table = bench.read_run_table("zero_offset.txt")
-    runs.check_supplies(table, vdd, float(os.environ.get("SIGNOFF_VDD_DIG") or vdd))
+    runs.check_supplies(table, vdd, vdd_dig)
     for name, value in figures(table, vdd).items():
         print(f"{name} = {value:.5g}")
 

@@ -3,7 +3,7 @@
 .subckt comparator INP INN CLK OUT VDDA VSS
 
 * tail and input pair
-XMT tail CLK VDDA VDDA sg13_lv_pmos w=0.6u l=2u $ weak tail keeps the pair near weak inversion, so the latch offset is divided by a high gm/ID; decides 0.5 mV within 28 ns at ss_0C_1v08
+XMT tail CLK VDDA VDDA sg13_lv_pmos w=0.6u l=2u $ weak tail keeps the pair near weak inversion, so the latch offset is divided by a high gm/ID; decides a fraction of a mV within 31 ns at ss_0C_1v08 into the logic's input cell (comparator_offset bench)
 XM1 dp INP tail VDDA sg13_lv_pmos w=24u l=2u $ 48 um2 each: with the latch, 0.54 mV of offset one sigma (0.11 count), for 4 uW while clocked
 XM2 dn INN tail VDDA sg13_lv_pmos w=24u l=2u $ pair with XM1
 

@@ -14,6 +14,21 @@ def run_folder(environ=None):
     return Path(environ.get("SIGNOFF_DIR", "."))
 
 
+def corner_supplies(environ=None):
+    """(VDDA, VDD) of the corner that signoff runs, from $SIGNOFF_VDD and $SIGNOFF_VDD_DIG; VDD is VDDA
+    where the corner sets no VDD of its own. A missing or garbled VDDA raises, so that no bench checks
+    its supplies against a level that it assumed."""
+    environ = os.environ if environ is None else environ
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+        vdd_dig = float(environ.get("SIGNOFF_VDD_DIG") or vdd)
+    except KeyError:
+        raise ValueError("SIGNOFF_VDD is not set; this bench runs under signoff or with its variables set by hand")
+    except ValueError as error:
+        raise ValueError(f"the corner's supply is not a number: {error}")
+    return vdd, vdd_dig
+
+
 def read_run_table(name, environ=None):
     """{name: array} of a wrdata table in the run folder, saying which file it read."""
     path = run_folder(environ) / name

@@ -36,6 +36,8 @@ BENCHES = [
     ("every loop", "stability", [], ["phase_margin_deg"], [("phase_margin_deg", 45, None)], BLOCK_CROSSINGS),
     ("vr_ref, vr_buffer", "vr_corners", [], ["vr_ratio", "vrst_offset_mv", "vdmp_offset_mv"],
      [("vr_ratio", 0.31, 0.33)], BLOCK_CROSSINGS),
+    ("vr_ref, integrator", "ref_powerup", [], ["settle_us", "int_vref_mv"], [("settle_us", None, 25)],
+     BLOCK_CROSSINGS),
     ("comparator", "comparator_offset", [], ["offset_mv", "delay_ns", "kick_diff_mv"], [("offset_mv", -2, 2)],
      BLOCK_CROSSINGS),
     ("cim_cell, rwl_driver", "array_write_read", [], ["read_one_na", "read_zero_na", "write_ok"],
