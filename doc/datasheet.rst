@@ -106,8 +106,9 @@ Temperature   0 to 70 C
 
 VDD and VDDA must be the same voltage, because the logic signals enter the analog blocks with no
 level shifters. RST is closed while RST_N is low, and INT and VREF, charged from VRST, settle within
-0.25 mV 17.3 us after a 1 us supply ramp at ss_0C_1v08 (a transient of vr_ref and the integrator
-alone), which is why RST_N must stay low for 25 us. The IREF range is set by the integrator window: at
+0.25 mV 17.0 us from the start of a 1 us supply ramp at ss_0C_1v08, the slowest of the five corners
+and of the crossings (ref_powerup bench, ``signoff sim`` at each corner on commit b88da61, and the
+Crossings table), which is why RST_N must stay low for 25 us. The IREF range is set by the integrator window: at
 105 nA, trim code 15, a capacitor 10% low and the unit current 5.7% high (3 sigma of its mismatch),
 17 units charge INT by 0.449 V, which leaves the column mirror's knee 5.9 mV above the window's top
 at ff, 70 C and 1.08 V, the least of every corner at both supply ends (compliance bench).
@@ -172,7 +173,9 @@ UNIT_SCALE       1.0      scale of this column's unit current against IREF; it c
 For an array, draw GAIN_ERROR from the ratio's sigma over mean before trim (the ratio row under
 Characteristics), and OFFSET from the spread of the whole zero count, the reset level and the
 comparator together, taken at the comparator's input: 0.54 mV one sigma (zero_offset bench, 40
-mismatch samples at tt_27C_1v20, whose shift of the zero count in counts is under Characteristics).
+mismatch samples at tt_27C_1v20, in the CI run on commit 9e65dea; its shift of the zero count in
+counts is under Characteristics). That spread leaves out the pedestal's and the mirrors' own mismatch,
+which move a whole part's zero count further (COUNT at 0 cells, under Characteristics).
 The sweep bench trims the model at every corner with the production trim and gives its INL. The
 transistor sweep bench does the same at tt_27C_1v20 and then converts the transistors at the model's
 trim code and compares the counts.
@@ -199,8 +202,8 @@ COUNT at 0 cells, to a fraction       ff_70C_1v32               1.36            
 Leakage of 16 off cells               ff_70C_1v32               0.24 count (6.0 nA)     0.24, budget    transistors  --
 VDDA power, 16 cells                  tt_27C_1v20               13.5 uW                 at most 16 uW   transistors  conversion
 Energy per conversion                 tt_27C_1v20               172.4 pJ                80 pJ, stretch  transistors  conversion
-INL after trim, endpoint fit          tt, ss, fs                0.25 cell               at most 0.5     model        sweep
-INL after trim, endpoint fit          ff, sf                    0 cell                  at most 0.5     model        sweep
+INL after trim, endpoint fit          tt, ss, sf, fs            0.25 cell               at most 0.5     model        sweep
+INL after trim, endpoint fit          ff                        0 cell                  at most 0.5     model        sweep
 INL after trim, endpoint fit          tt_27C_1v20, code 6       0.38 cell               at most 0.5     transistors  tr. sweep
 Model against transistors             tt_27C_1v20, 0-16 cells   at most 1 count         at most 1       both         tr. sweep
 Counted gain at code 8, before trim   tt, 10 samples            mean 1.020, sigma 1.3%  0.998-1.024     transistors  trim
@@ -233,7 +236,14 @@ COUNT at 0 cells to a fraction is the conversion bench's figure count_zero_resid
 two frames with no active cell. It is the time at which INT falls through VREF, in clock periods after
 the comparator's fourth decision and less the comparator's own delay of 6.1 ns, so its integer part
 is COUNT. At ff_70C_1v32 it reads 1.36, 0.64 count below a reading of 2; at tt_27C_1v20 it reads
-0.64, and at the other corners 0.64 (sf) to 0.66 (fs). The leakage is that of 16 read ports whose
+0.64, and at the other corners 0.64 (sf) to 0.66 (fs). The trim bench's ten mismatch samples, each at
+the code that its trim picks at tt_27C_1v20 (4 to 8), also read at most 1 at 0 cells at ff_70C_1v32.
+Nine read 1 at code 8, at or above their own codes, where a higher code only raises the count (trim
+bench at ff_70C_1v32, ``signoff sim`` on commit 805bd04). Sample 4 reads 2 at code 8 and 1 at its
+code 6, 1.61 to a fraction: that sample's code-8 deck from the same run, set to code 6 with INT and
+VREF recorded, run by hand. Its zero count lies 0.25 count above the column without mismatch at ff,
+more than the zero_shift row's +0.165 count, because the pedestal's unit and the mirrors carry
+mismatch of their own, which the zero_offset bench leaves out. The leakage is that of 16 read ports whose
 cells store 1 with their wordlines off, while the column mirror holds RBL at its level for the
 pedestal alone, against one port's unit current (a DC run at ff_70C_1v32 on commit 2ff468c, whose
 cells and read ports the present design keeps). Its budget is the measured value. The leakage

@@ -120,18 +120,21 @@ Reset level below the comparator's threshold
    left a part 2.3 sigma low on the floor. The input pair went from 6 um by 1 um to 24 um by 2 um, the
    latch devices from 1 um by 0.5 um to 3 um by 1 um, and the tail from 0.3 um to 0.6 um wide. A 96 um2
    pair reached 0.104 count for twice the gate area, and with it twice the gate leakage on INT and
-   VREF, and a 64 um2 pair behind the 0.3 um tail took 48 ns to decide. The zero count's shift is now
-   0.114 count one sigma and -0.30 to +0.17 count over the 40 samples, and 0.109 count and -0.30 to
-   +0.165 count once the comparator's inner nodes carried their wire loads (Stops inside a comparator
-   decision, below).
+   VREF, and a 64 um2 pair behind the 0.3 um tail took 48 ns to decide (``signoff sim`` of the
+   zero_offset and comparator_offset benches on circuits that were not committed). The zero count's
+   shift was then 0.114 count one sigma and -0.30 to +0.17 count over the 40 samples (the circuits of
+   commit 030bcbd), and it is 0.109 count and -0.30 to +0.165 count since the comparator's inner nodes
+   carry their wire loads (Stops inside a comparator decision, below; CI run on commit 9e65dea).
 
    The larger comparator draws 4.0 uW while it is clocked against 1.25 uW, so the VDDA power at 16
    cells rose from 12.2 to 13.4 uW at tt_27C_1v20 and the energy from 155.8 to 172 pJ. It reads INT
-   about 6 ns after the falling clock edge, against 2.4 ns, and takes up to 28 ns to decide a
-   fraction of a mV at ss_0C_1v08. VRST now drives 16 pF while RST is closed, and its loop margin of
-   60.7 degrees (fs_0C_1v08) is the least of every loop. INT and VREF settle within 0.25 mV 17.3 us
-   after a 1 us supply ramp at ss_0C_1v08 (a transient of vr_ref and the integrator alone), inside
-   the 25 us that RST_N stays low. The zero-cell residue now reads 0.64 to 0.66 count at tt and the
+   about 6 ns after the falling clock edge, against 2.4 ns, and took up to 28 ns to decide a
+   fraction of a mV at ss_0C_1v08 with OUT unloaded; the comparator_offset deck drove no next stage
+   until commit b88da61, and with the logic's input cell on OUT it takes 30.9 ns. VRST now drives
+   16 pF while RST is closed, and its loop margin of 60.7 degrees (fs_0C_1v08) is the least of every
+   loop. The RST_N hold of 25 us rested on a transient of vr_ref and the integrator that no committed
+   deck made (17.3 us after the ramp at ss_0C_1v08); the ref_powerup bench now makes it, and reads
+   17.0 us from the ramp's start. The zero-cell residue now reads 0.64 to 0.66 count at tt and the
    cold corners and 1.35 at ff_70C_1v32, 0.65 count from a reading of 2 (``signoff sim`` of the
    conversion bench at each corner, on the circuits of commit 030bcbd).
 
@@ -143,6 +146,14 @@ Reset level below the comparator's threshold
    9e65dea). A part whose zero count falls to the floor reads a lower slope, and no sample of the
    zero_offset bench now comes within 0.3 count of the floor. The reset offsets of the earlier ten
    parts were not measured, so how much of the old mean's shortfall came from the floor is not known.
+
+   The zero_offset bench holds the pedestal and the mirrors without mismatch, so its spread is not a
+   whole part's. Trim bench sample 4 reads 1 at 0 cells at tt_27C_1v20 at its code 6 (decode run on
+   commit 9e65dea), and 2 at code 8 at ff_70C_1v32 (trim bench at ff_70C_1v32, ``signoff sim`` on
+   commit 805bd04), above the count_zero row's 1. At its own code 6 it reads 1, 1.61 to a fraction,
+   0.25 count above the column without mismatch (that sample's deck set to code 6, run by hand), and
+   the other nine read 1 at code 8. The count_zero row is judged in CI on the column without mismatch
+   alone; no CI bench holds it on the trim bench's samples.
 
 Wordline level and read ports
 -----------------------------

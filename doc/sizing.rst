@@ -222,8 +222,10 @@ is sized against the zero count's margin rather than the 2 mV budget. The input 
 by 2 um each. By the kit's 2.2 mV um, 48 um2 gives 0.45 mV of pair offset. The tail is a weak switch
 (0.6 um by 2 um), so the pair runs near weak inversion, and its high gm/ID divides the offset of the
 latch devices (3 um by 1 um). Over 40 mismatch samples at tt_27C_1v20 the zero count's shift from the
-reset level and the comparator is 0.109 count one sigma, 0.54 mV (zero_offset bench; the reset level
-itself adds less than 0.01 mV, because VREF is sampled with INT). A decision on less than 0.5 mV takes
-23 ns at tt_27C_1v20 and 28 ns at ss_0C_1v08, inside the half period before the counter's edge. The
-larger pair's channel charge costs about 4 uW while the comparator is clocked (comparator_offset deck
-at tt_27C_1v20, against 1.25 uW for a 6 um by 1 um pair).
+reset level and the comparator is 0.109 count one sigma, 0.54 mV (zero_offset bench in the CI run on
+commit 9e65dea; the reset level itself adds less than 0.01 mV, because VREF is sampled with INT). A
+decision on less than 0.5 mV, into the logic's input cell, takes 24.4 ns at tt_27C_1v20 and 30.9 ns at
+ss_0C_1v08, inside the half period before the counter's edge. The larger pair's channel charge costs
+4.0 uW while the comparator is clocked at tt_27C_1v20 (comparator_offset bench, ``signoff sim`` on
+commit b88da61), against 1.25 uW for a 6 um by 1 um pair (the same bench on the circuits of commit
+cb04ca2).

@@ -94,8 +94,8 @@ to 1 cell against 0.5). m2_finger_on_m1_side is caught by LVS of the core.
 
 Outside CI. Each block's shortest bench at the crossings of the ranges, on the extracted core with
 one supply a line, is in `doc/crossings.rst`, with the whole column's power-up and first frame at
-ss_0C with 1.20 and 1.32 V and at ff_70C with 1.08 V: 34 rows held and none failed, in 1,080 s of
-CPU (`make crossings` on the circuits of commit 6c0cacc, which later commits leave as they are).
+ss_0C with 1.20 and 1.32 V and at ff_70C with 1.08 V: 37 rows held and none failed, in 1,483 s of
+CPU (`make crossings` on commit b88da61).
 `make decode` trims each of the trim bench's ten mismatch samples at tt_27C_1v20 and converts 0 to
 16 cells at its code on transistors: the ten parts trim to codes 4 to 8 and every count of every part
 decodes to its MAC by the datasheet's rule (`doc/decode.rst`, run on commit 9e65dea beside its CI
